@@ -1,0 +1,25 @@
+* The front end and the second integrator with their real neighbours (logic, bias,
+* excitation driver, comparator as int2's load) in the bench surroundings, with the
+* loop opened at d. P1 starts at 0.5 us + 4k us. d is set by the bench 30 ns after
+* each P1 rise: it alternates between d_low and d_high every cycle, starting high.
+.include $ROOT/benches/surroundings.spice
+.include $ROOT/cells/frontend.spice
+.include $ROOT/cells/int2.spice
+
+* DECISION FROM THE BENCH
+vd d_src 0 pulse({d_low} {d_high} 0.53u 2n 2n 3.996u 8u)
+rd d_src d 1k
+
+* BLOCKS
+xlogic mclk_pin rst_pin range0_pin range1_pin d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
++ dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb vdd_pin 0 catrac_logic
+xbias ib1 ib2 ib3 vdd_pin 0 bias
+xfrontend inp_pin inn_pin v1p v1n excb p1 p1e wide clr cr1 cs1 dac1_h dac1_l dac1w_h dac1w_l
++ vcm_pin vrefp_pin vrefn_pin ib1 ib3 vdd_pin 0 frontend
+xint2 v1p v1n v2p v2n p3 p3e p4 clr cr2 cs2 dac2_h dac2_l vcm_pin vrefp_pin vrefn_pin ib2 vdd_pin 0 int2
+xcomparator v2n v2p p1 decision decision_b vdd_pin 0 comparator
+xexc pexc exc_pin excb vrefp_pin vrefn_pin vdd_pin 0 exc_driver
+cw_v1p v1p 0 50f
+cw_v1n v1n 0 50f
+cw_dout dout 0 20f
+cw_dstb dstb 0 20f

@@ -1,0 +1,76 @@
+* CDS front-end integrator with its OTA, CMFB, input common-mode loop and DAC1.
+* Side P: INP -> Ch -> OTA inn, Cint1 from INP to outp. Side N mirrors it.
+
+.subckt frontend inp inn outp outn excb p1 p1e wide clr cr1 cs1 dac1_h dac1_l dac1w_h dac1w_l
++ vcm vrefp vrefn ib1 ib3 vdd vss
+
+* CONTROL COMPLEMENTS
+* P1 is buffered here for the autozero switches, which keeps their gates off the
+* logic's phase line
+xinv_p1 p1 p1_b vdd vss inverter wn=2
+xbuf_p1 p1_b p1_drive vdd vss inverter wn=8
+xinv_p1e p1e p1e_b vdd vss inverter wn=0.5
+xinv_wide wide wide_b vdd vss inverter wn=0.5
+xinv_clr clr clr_b vdd vss inverter wn=0.5
+
+* OTA1 AND ITS CMFB
+xota g_p g_n outp outn cmc cmref ib1 vdd vss ota scale=1
+xcmfb outp outn cmc cmref vcm cr1 cs1 vdd vss cmfb
+
+* INPUT COMMON-MODE LOOP
+xicmfb inp inn icm vcm p1 ib3 vdd vss icmfb
+* Cicm 9 pF per side, matched pair: 3 pF would need 1.1 V of drive for the 3.3 pC
+* that the MIM corners leave, and icm swings only about 0.5 V at the fast corner
+xcicm_p inp icm sky130_fd_pr__cap_mim_m3_1 w=66.93 l=66.93
+xcicm_n inn icm sky130_fd_pr__cap_mim_m3_1 w=66.93 l=66.93
+cbp_icm icm vss 360f
+
+* FEEDBACK DAC
+xdac inp inn dac1_h dac1_l dac1w_h dac1w_l vrefp vrefn vdd vss dac1
+
+* SIDE P
+* small reset switch: under 2 fC of injection, its noise is frozen on Ch and cancels
+xreset_p inp vcm p1e p1e_b vdd vss tgate wn=1
+* Ch 30 pF, five 6 pF units; gate side on the top plate
+xhold_p g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
+* autozero switch under 2 kOhm at the slow corner, where both devices pass 0.9 V
+* near threshold; it sits inside the unity-gain loop
+xzero_p g_n outp p1_drive p1_b vdd vss tgate wn=75
+* Cint1: unit 1 always, units 2 to 4 joined on the output side in the wide range.
+* In the narrow range their output plates float, so they add only their bottom-plate
+* parasitic to the summing node; the clear on a range change sets them again.
+xint_p inp int_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xintw_p inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
+xrange_p intw_p int_p wide wide_b vdd vss tgate wn=60
+* isolation opens in P1 so Cint1 holds the state while the OTA autozeroes
+xhold_out_p int_p outp p1_b p1_drive vdd vss tgate wn=60
+xclear_p int_p vcm clr clr_b vdd vss tgate wn=2
+* Ccomp 18.92 pF, four 4.73 pF units, bottom plate driven by EXCB
+xcomp_p inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48 m=4
+
+* SIDE N
+xreset_n inn vcm p1e p1e_b vdd vss tgate wn=1
+xhold_n g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
+xzero_n g_p outn p1_drive p1_b vdd vss tgate wn=75
+xint_n inn int_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xintw_n inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
+xrange_n intw_n int_n wide wide_b vdd vss tgate wn=60
+xhold_out_n int_n outn p1_b p1_drive vdd vss tgate wn=60
+xclear_n int_n vcm clr clr_b vdd vss tgate wn=2
+xcomp_n inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48 m=4
+
+* ESTIMATED WIRE LOADS
+* MIM bottom plates (2% of each capacitor) until layout exists
+cbp_hold_p inp vss 600f
+cbp_hold_n inn vss 600f
+cbp_int_p int_p vss 120f
+cbp_int_n int_n vss 120f
+cbp_intw_p intw_p vss 360f
+cbp_intw_n intw_n vss 360f
+cbp_comp excb vss 760f
+* gate and output routing
+cw_gp g_p vss 50f
+cw_gn g_n vss 50f
+cw_outp outp vss 100f
+cw_outn outn vss 100f
+.ends frontend
