@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR := /tmp
 
-.PHONY: all demo setup logic test unit-tests signoff clean
+.PHONY: all demo setup logic logic-update cycle-time test unit-tests signoff clean
 all: demo
 
 # SET-UP
@@ -13,16 +13,31 @@ build/setup.stamp:
 	@mkdir -p build
 	@for tool in ngspice yosys iverilog tclsh $(SIGNOFF); do \
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is not installed (see README)"; exit 1; }; done
-	$(PYTHON) -c "import numpy, scipy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy matplotlib
+	$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
 	@touch $@
 
 # LOGIC NETLIST
+# cells/catrac_logic.spice is the committed copy of build/logic/catrac_logic.spice;
+# sign-off checks that the two are equal, and `make logic-update` refreshes it.
 logic: setup build/logic/catrac_logic.spice
+
+build/logic/catrac_logic.v: rtl/*.sv flow/synth.tcl
+	yosys -q -c flow/synth.tcl
+
+build/logic/catrac_logic.spice: build/logic/catrac_logic.v tools/netlist_to_spice.tcl
+	tclsh tools/netlist_to_spice.tcl $< $@
+
+logic-update: logic
+	cp build/logic/catrac_logic.spice cells/catrac_logic.spice
 
 # SHORT CONVERSION
 demo: setup logic
 	tclsh tools/ngsim.tcl benches/demo.sp tt --cells
 	$(PYTHON) tools/plot_record.py build/dev/demo-tt/record.txt doc/demo_record.png
+
+# SIMULATION COST
+cycle-time: setup logic
+	tclsh tools/cycle_time.tcl
 
 # TESTS AND SIGN-OFF
 test: setup logic unit-tests signoff

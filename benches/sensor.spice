@@ -13,16 +13,22 @@ bforce force vss v={1e6*(mass*9.80665*v(acc,vss)
 + + 0.5*c0*gap*v(exc,inp)**2/(gap-v(spring,vss)/(1e6*stiffness))**2
 + - 0.5*c0*gap*v(exc,inn)**2/(gap+v(spring,vss)/(1e6*stiffness))**2)}
 lmass force moving {1e6*mass}
-rdamp moving spring {1e6*damping}
+vvelocity moving damped 0
+rdamp damped spring {1e6*damping}
 cspring spring vss {1/(1e6*stiffness)}
 
 * GAP CAPACITORS
-* A fixed C0 carries the fast excitation edges; the sources carry only the charge that
-* the displacement adds, which keeps ngspice's time step control out of trouble.
-cgap1 exc inp {c0}
-cgap2 exc inn {c0}
-bgap1 exc inp i={ddt(c0*v(spring,vss)/(1e6*stiffness*gap-v(spring,vss))*v(exc,inp))}
-bgap2 exc inn i={ddt(-c0*v(spring,vss)/(1e6*stiffness*gap+v(spring,vss))*v(exc,inn))}
+* d(CV)/dt without ddt(): a fixed C0 carries C0 dV/dt, which the sources scale by
+* (C - C0)/C0, and the motional part V dC/dx v comes from the loop current. ddt()
+* of a B source lost about 10% of the charge of a 1.5 V step here.
+cgap1 exc sense1 {c0}
+vsense1 sense1 inp 0
+cgap2 exc sense2 {c0}
+vsense2 sense2 inn 0
+bgap1 exc inp i={i(vsense1)*v(spring,vss)/(1e6*stiffness*gap-v(spring,vss))
++ + v(exc,inp)*c0*gap/(gap-v(spring,vss)/(1e6*stiffness))**2*i(vvelocity)}
+bgap2 exc inn i={-i(vsense2)*v(spring,vss)/(1e6*stiffness*gap+v(spring,vss))
++ - v(exc,inn)*c0*gap/(gap+v(spring,vss)/(1e6*stiffness))**2*i(vvelocity)}
 bdcap dcap vss v={1e12*c0*gap*(1/(gap-v(spring,vss)/(1e6*stiffness)) - 1/(gap+v(spring,vss)/(1e6*stiffness)))}
 
 * INTERCONNECT

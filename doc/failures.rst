@@ -2,3 +2,59 @@ Design failures
 ===============
 
 Each failure met while building CATRAC, with its cause and the fix that was made.
+
+Front end and integrators
+-------------------------
+
+- **Autozero switch far above 2 kOhm at the slow corner.** A transmission gate of
+  5/10 um passing 0.9 V at 1.7 V and -40 C is about 50 kOhm, and left 32 degrees in
+  the autozero loop. Both devices are near threshold there. The gate is now
+  75/150 um, under 2 kOhm, with its own local driver so that the logic's P1 line
+  stays light.
+- **Input common-mode loop saturated.** With the plan's 3 pF return pair the ICMFB
+  output ran into its swing limit and left -16.8 mV (slow) and +33.7 mV (fast) at the
+  end of P2. The pair is now 9 pF per side.
+- **ICMFB too slow at 9 pF.** The single-stage amplifier crossed over at 0.24 MHz at
+  the fast corner and still left +8.2 mV. A two-stage amplifier with a capacitor
+  switched in for the autozero loop now crosses at 1.0 to 1.5 MHz.
+- **ICMFB charge injection.** A wide transmission gate in the autozero path gave a
+  -12 mV step at tt. The switch is an NMOS with a half-size dummy, and the VCM
+  reference is sampled through an identical switch so that the charge cancels.
+- **Cint1 isolation switches slowed settling.** At 10/20 um they put about 2 kOhm in
+  series with 24 pF inside the P2 loop. They are now 60/120 um; settling is still
+  short of 0.01% in 0.8 us (see the pending list).
+- **Unused Cint1 units loaded the summing node.** Parking the output plates of units
+  2 to 4 on VCM in the narrow range added 18 pF to each summing node. They now float
+  in the narrow range, and the clear on a range change sets them again.
+
+Logic
+-----
+
+- **Logic of 578 MOSFETs.** A first PHASEGEN sent its pulse twice through the delay
+  chain and the DAC pairs had their own chain. The phases are now masked by one chain
+  after each MCLK edge, the early copies end one gap after the mid-phase MCLK edge,
+  and the DAC pairs follow the phases. The logic is 44 cells.
+- **Six delay cells gave gaps of 1.2 ns at the fast corner.** As transistors a
+  dlygate4sd3_1 is about 0.28 ns there, under its Liberty delay. The chain has eight.
+- **P1 fell 5 ns late.** Yosys drove the P1 port through a buf_1 because DSTB was the
+  same net, and P1 carried 0.4 pF. DOUT and DSTB now have their own buf_4 drivers.
+- **p1e pulsed again before P1 ended.** The early copy was gated by MCLK, which rises
+  before the mask closes P1. It is now gated by the delayed MCLK, which is still low
+  then.
+- **Range clear lost in the gate-level netlist.** The previous-range latch closed on
+  the same edge that opened the range latch. It now takes the range in P3.
+- **pexc fell with P1.** A latch with P1 as data and P1 or P2 as enable lost the race
+  at the end of P1. pexc is now a NOR latch set by P1 and reset by P2.
+
+Simulation
+----------
+
+- **Flip-flops lost their state in the whole circuit.** At ngspice's default reltol a
+  1 ns time step across an MCLK edge let both counter flip-flops settle to 0, and the
+  phase sequence jumped. reltol=1e-4 keeps them; trtol=20 keeps the step count down.
+- **The sensor lost charge.** Gap capacitors written as ddt() of C(x) V in a B source
+  gave the front end a 37% gain error. The fixed C0 now carries the fast edges and
+  the sources scale its current by (C - C0)/C0, with the motional term from the
+  velocity; the error is gone.
+- **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
+  whole circuit at 0.5 us; the rewrite above also cured this.
