@@ -33,7 +33,8 @@ logic-update: logic
 # SHORT CONVERSION
 demo: setup logic
 	tclsh tools/ngsim.tcl benches/demo.sp tt --cells
-	$(PYTHON) tools/plot_record.py build/dev/demo-tt/record.txt doc/demo_record.png
+	$(PYTHON) tools/plot_record.py build/dev/demo-tt/record.txt build/demo_record.png
+	@echo "plot: build/demo_record.png"
 
 # SIMULATION COST
 cycle-time: setup logic

@@ -15,7 +15,6 @@ let density = dout_mean/supply_v
 echo "bitstream_mean = $&density"
 let v1 = v(xcatrac.v1p) - v(xcatrac.v1n)
 let v2 = v(xcatrac.v2p) - v(xcatrac.v2n)
-let dout = v(dout_pin)/v(vdd_pin)
-wrdata record.txt dout v1 v2 v(dcap)
+wrdata record.txt v(dout_pin) v1 v2 v(dcap)
 .endc
 .end

@@ -3,13 +3,13 @@ CATRAC summing-node common-mode step at the end of P2
 * has opened in P1 (p1e falls a few ns before p1), in the third cycle after reset. Ccomp is MIM and the sensor is
 * not, so the slow and fast corners leave the most charge for the input loop.
 .param vdd=1.8
-.param accel=0 range_code=0 t_release=2.2u powered=1 d_low=0 d_high={vdd}
+.param accel=0 range_code=0 t_release=20.2u powered=1 d_low=0 d_high={vdd}
 .include $ROOT/benches/front_end.spice
 
 .control
 set num_threads=1
 save v(inp_pin) v(inn_pin) v(p1) v(p2)
-tran 1n 14u 0 20n
+tran 1n 31u 0 20n
 let cm = (v(inp_pin) + v(inn_pin))/2
 meas tran t_open when v(p1)=0.85 fall=3
 meas tran t_end when v(p2)=0.85 fall=3

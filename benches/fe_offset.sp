@@ -4,13 +4,13 @@ CATRAC front-end offset before trim, one mismatch sample
 * over one pair is the charge that the front end adds by itself, referred to the
 * input through Cint1 (6 pF) and Vs (1.5 V), less the model's own C1 - C2.
 .param vdd=1.8
-.param accel=0 range_code=0 t_release=2.2u powered=1 d_low=0 d_high={vdd}
+.param accel=0 range_code=0 t_release=20.2u powered=1 d_low=0 d_high={vdd}
 .include $ROOT/benches/front_end.spice
 
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(p1) v(dcap)
-tran 1n 20u 0 20n
+tran 1n 38u 0 20n
 let v1 = v(v1p) - v(v1n)
 meas tran t_first when v(p1)=0.85 rise=2
 meas tran t_last when v(p1)=0.85 rise=4

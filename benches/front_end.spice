@@ -2,6 +2,8 @@
 * excitation driver, comparator as int2's load) in the bench surroundings, with the
 * loop opened at d. P1 starts at 0.5 us + 4k us. d is set by the bench 30 ns after
 * each P1 rise: it alternates between d_low and d_high every cycle, starting high.
+* Benches hold reset for about 20 MCLK periods, so that the CMFBs, which refresh at
+* every MCLK edge in reset, have left their operating-point charge behind.
 .include $ROOT/benches/surroundings.spice
 .include $ROOT/cells/frontend.spice
 .include $ROOT/cells/int2.spice

@@ -31,8 +31,13 @@ xdac inp inn dac1_h dac1_l dac1w_h dac1w_l vrefp vrefn vdd vss dac1
 * SIDE P
 * small reset switch: under 2 fC of injection, its noise is frozen on Ch and cancels
 xreset_p inp vcm p1e p1e_b vdd vss tgate wn=1
-* Ch 30 pF, five 6 pF units; gate side on the top plate
-xhold_p g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
+* Ch 30 pF, five 6 pF units; gate side on the top plate. Matched capacitors are
+* separate units so that each draws its own mismatch.
+xhold_p1 g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_p2 g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_p3 g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_p4 g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_p5 g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 * autozero switch under 2 kOhm at the slow corner, where both devices pass 0.9 V
 * near threshold; it sits inside the unity-gain loop
 xzero_p g_n outp p1_drive p1_b vdd vss tgate wn=75
@@ -40,24 +45,38 @@ xzero_p g_n outp p1_drive p1_b vdd vss tgate wn=75
 * In the narrow range their output plates float, so they add only their bottom-plate
 * parasitic to the summing node; the clear on a range change sets them again.
 xint_p inp int_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
-xintw_p inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
+xintw_p2 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xintw_p3 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xintw_p4 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xrange_p intw_p int_p wide wide_b vdd vss tgate wn=60
 * isolation opens in P1 so Cint1 holds the state while the OTA autozeroes
 xhold_out_p int_p outp p1_b p1_drive vdd vss tgate wn=60
 xclear_p int_p vcm clr clr_b vdd vss tgate wn=2
 * Ccomp 18.92 pF, four 4.73 pF units, bottom plate driven by EXCB
-xcomp_p inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48 m=4
+xcomp_p1 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
+xcomp_p2 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
+xcomp_p3 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
+xcomp_p4 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 
 * SIDE N
 xreset_n inn vcm p1e p1e_b vdd vss tgate wn=1
-xhold_n g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
+xhold_n1 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_n2 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_n3 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_n4 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xhold_n5 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xzero_n g_p outn p1_drive p1_b vdd vss tgate wn=75
 xint_n inn int_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
-xintw_n inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
+xintw_n2 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xintw_n3 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+xintw_n4 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xrange_n intw_n int_n wide wide_b vdd vss tgate wn=60
 xhold_out_n int_n outn p1_b p1_drive vdd vss tgate wn=60
 xclear_n int_n vcm clr clr_b vdd vss tgate wn=2
-xcomp_n inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48 m=4
+xcomp_n1 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
+xcomp_n2 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
+xcomp_n3 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
+xcomp_n4 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 
 * ESTIMATED WIRE LOADS
 * MIM bottom plates (2% of each capacitor) until layout exists

@@ -23,6 +23,15 @@ Front end and integrators
 - **Cint1 isolation switches slowed settling.** At 10/20 um they put about 2 kOhm in
   series with 24 pF inside the P2 loop. They are now 60/120 um; settling is still
   short of 0.01% in 0.8 us (see the pending list).
+- **Offset 3 sigma of -10.7 fF.** Ccomp, Ch and Cint1 were single instances with a
+  multiplier, so each took one mismatch draw for all its units and the Ccomp mismatch
+  between the sides came out twice too large. Each unit is now its own instance; the
+  30-sample run gives -2.67 fF mean and 1.72 fF sigma.
+- **The front end did not integrate at the fast corner.** The front-end benches
+  released reset after two MCLK periods, before the CMFB had refreshed away the charge
+  that the operating point left on its averaging capacitors, so OTA1's outputs sat at
+  0.37 V. The benches now hold reset for about 20 MCLK periods, as the whole circuit
+  does.
 - **Unused Cint1 units loaded the summing node.** Parking the output plates of units
   2 to 4 on VCM in the narrow range added 18 pF to each summing node. They now float
   in the narrow range, and the clear on a range change sets them again.
@@ -56,5 +65,8 @@ Simulation
   gave the front end a 37% gain error. The fixed C0 now carries the fast edges and
   the sources scale its current by (C - C0)/C0, with the motional term from the
   velocity; the error is gone.
+- **The 256-cycle records never ran.** The record runner opened each ngspice run as a
+  pipe with its output sent to a file, which Tcl refuses. It now drains each run's
+  output into its log as it comes.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.

@@ -14,7 +14,6 @@ set records {
 }
 set warmup_cycles 16
 set record_cycles 256
-if {[info exists ::env(CATRAC_RECORD_CYCLES)]} { set record_cycles $::env(CATRAC_RECORD_CYCLES) }
 set t_release 24e-6
 set t_start [expr {$t_release + $warmup_cycles * 4e-6}]
 set t_stop [expr {$t_start + $record_cycles * 4e-6}]
@@ -27,7 +26,16 @@ cd $::env(SIGNOFF_DIR)
 set ::env(ROOT) $root
 
 # DECKS
-set running {}
+set running 0
+set failures {}
+proc drain {name channel log} {
+    puts -nonewline $log [read $channel]
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} { dict set ::failures $name $message }
+    close $log
+    incr ::running -1
+}
 foreach {name accel range_code fs} $records {
     set deck [open $name.sp w]
     puts $deck "CATRAC DC record $name"
@@ -37,6 +45,7 @@ foreach {name accel range_code fs} $records {
     puts $deck ".include \"$root/benches/whole_circuit.spice\""
     puts $deck ".control"
     puts $deck "set num_threads=1"
+    puts $deck "save v(dout_pin) v(dcap) v(vdd_pin)"
     puts $deck "tran 1n $t_stop 0 50n"
     puts $deck "meas tran dout_mean avg v(dout_pin) from=$t_start to=$t_stop"
     puts $deck "meas tran input_pf avg v(dcap) from=$t_start to=$t_stop"
@@ -44,19 +53,21 @@ foreach {name accel range_code fs} $records {
     puts $deck ".endc"
     puts $deck ".end"
     close $deck
-    # the log goes to a file so that a full pipe never holds one run up behind another
-    set channel [open "|ngspice -b $name.sp >& $name.log" r]
-    dict set running $name $channel
+    # each log is drained as it comes, so that a full pipe never holds one run up
+    set channel [open "|ngspice -b $name.sp 2>@1" r]
+    fconfigure $channel -blocking 0
+    set log [open $name.log w]
+    fileevent $channel readable [list drain $name $channel $log]
+    incr running
 }
+while {$running > 0} { vwait running }
 
 # RESULTS
 set errors {}
 set failed 0
 foreach {name accel range_code fs} $records {
-    set channel [dict get $running $name]
-    read $channel
-    if {[catch {close $channel} message]} {
-        puts "agreement: ngspice failed on record $name: $message"
+    if {[dict exists $failures $name]} {
+        puts "agreement: ngspice failed on record $name: [dict get $failures $name]"
         set failed 1
         continue
     }

@@ -22,7 +22,7 @@ def main(source, target):
     micro = time * 1e6
     figure, axes = plt.subplots(3, 1, figsize=(6, 4.5), sharex=True, dpi=90)
     axes[0].plot(micro, dout, color="black", linewidth=0.8)
-    axes[0].set_ylabel("DOUT")
+    axes[0].set_ylabel("DOUT (V)")
     axes[1].plot(micro, v1, linewidth=0.8, label="v1")
     axes[1].plot(micro, v2, linewidth=0.8, label="v2")
     axes[1].set_ylabel("V (diff.)")

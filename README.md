@@ -1,0 +1,123 @@
+# CATRAC
+
+CATRAC is a two-range capacitive accelerometer readout IP on SKY130 (sky130A). It
+converts the differential capacitance C1 - C2 of an off-chip, bulk-machined MEMS sensor
+into a one-bit stream with a second-order delta-sigma modulator clocked at 250 kHz. The
+first integrator samples the sensor directly with correlated double sampling (CDS), and
+two range pins set full scale to +-0.5 pF or +-2 pF by switching the feedback DAC and
+the integration capacitors together. It runs from 1.7 to 1.9 V over -40 to 105 C.
+
+This is a first cut: every analog block is transistors, the logic is synthesised to
+kit cells and simulated as their transistors, and the whole circuit converts. Nothing is
+drawn yet, and the real-number model is not built. What is open is listed in
+`signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+              EXC (pexc) -----------------> proof mass
+ sensor C1 -- INP --+--------------------+
+ sensor C2 -- INN --+  ICMFB, Cicm 9 pF  |
+                    v                    |
+ Ccomp <- EXCB  [front end: CDS integrator, OTA1, CMFB1, Ch 30 pF, Cint1 6/24 pF]
+                    |  ^ DAC1 (4 x 0.25 pF a side)
+                    v  |
+                [int2: OTA2, CMFB2, Cs2 2 pF, Cint2 4 pF, DAC2 83 fF]
+                    |
+                    v
+                [StrongARM comparator + SR latch] -- d --> [logic] --> DOUT, DSTB
+                                                            |
+ MCLK, RST_N, RANGE[1:0] --> [logic: PHASEGEN, range, DAC and CMFB controls]
+ [bias: constant-gm core with a Vgs/R loop and start-up] --> OTA1, OTA2, ICMFB
+```
+
+One conversion is four phases of one MCLK period each (MCLK is 1 MHz). In P1 the input
+nodes are reset to VCM, OTA1 is autozeroed onto the hold capacitors and the comparator
+decides. P2 steps the excitation and DAC1, and the charge lands on Cint1. int2 samples
+v1 in P3 and integrates it with DAC2 in P4, when DOUT is updated.
+
+## Results
+
+Every figure below is from the schematic, simulated as transistors with the kit's
+models, junction areas and estimated wire loads, by `signoff run signoff/catrac.toml`
+on this machine on 2026-12-19, or by `signoff sim` of the named benches where the row
+says so, after the last change to the front end. None comes from an
+extracted layout or from the model, because neither exists yet.
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Input-referred noise, .noise estimate | at most 6 aF/rtHz | 4.92 aF/rtHz | slow (2.96 tt, 2.98 fast) | schematic; the row wants the extracted front end |
+| Noise at typical (stretch) | at most 3 aF/rtHz | 2.98 aF/rtHz | tt | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -7.83 fF (mean -2.67, sigma 1.72) | tt, 30 samples | schematic (`signoff sim ... fe_offset fe_settle`) |
+| Range ratio | 3.98 to 4.02 | 3.9957 | fast, 10 samples a corner | schematic |
+| Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.144% (missed) | slow (0.0008% tt, 0.001% fast) | schematic (`signoff sim ... fe_offset fe_settle`) |
+| Power, whole circuit with excitation | at most 1.4 mW | 0.817 mW | tt | schematic |
+| Function, 96-cycle record at half scale | at most 10 %FS | 6.87 %FS | fast (5.89 slow, 0.09 tt) | schematic |
+| Function at 0.9 of the specified full scale | at most 10 %FS | 10.72 %FS (missed) | slow (10.22 fast) | schematic |
+| Function, two 256-cycle records | at most 2 %FS | AGREEMENT_FIGURE | tt | schematic |
+| Front-end loop phase margin | at least 60 deg | 69.3 deg | slow | schematic |
+| int2 loop phase margin | at least 60 deg | 74.6 deg | tt | schematic |
+| Bias start-up | at most 20 us | 0.50 us | slow | schematic |
+| Logic bench failures | 0 | 0 | RTL and mapped netlist | Icarus |
+| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast | schematic |
+| Smallest phase gap | at least 2 ns | 2.13 ns | slow (2.36 fast, 3.02 tt) | schematic |
+| Largest phase gap at fast | at most 5 ns | 2.75 ns | fast | schematic |
+| Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
+
+The 96-cycle records lose their accuracy at the slow and fast corners because full scale
+is 2 Cdac1, a MIM capacitor, while the sensor is not: at the fast corner a 0.45 pF input
+is above the real full scale. A common gain trim on the DAC units is planned.
+
+The whole circuit took 12.65 s of simulation per conversion cycle at the typical corner
+on one core (`make cycle-time`: 8 cycles after reset, 7296 time points, 2026-12-19), about
+650 MOSFETs and 820 time points a cycle. The 256-cycle records therefore take about 55
+minutes each, and a whole CI run takes about an hour on 8 cores, which is over the
+30 minutes aimed at. The miss is on the pending list.
+
+## Using it
+
+The project needs the sky130A PDK under `$PDK_ROOT`, ngspice 45, Yosys, Icarus Verilog,
+tclsh, python3 with numpy and matplotlib, and `signoff`, the project's sign-off command,
+which is installed on the machine. `signoff run` ends with one verdict line: SIGNOFF PASS,
+SIGNOFF OPEN, SIGNOFF PARTIAL, SIGNOFF FAIL or SIGNOFF ERROR. Only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the logic netlist and runs a short whole-circuit conversion at typical (about 32 cycles, half-scale input). It prints the bitstream mean and writes `build/demo_record.png` with the bitstream and the integrator outputs; `doc/demo_record.png` is a copy from one such run. |
+| `make test` | Runs the Tcl tests and the logic build, then `signoff run signoff/catrac.toml`, whole. |
+| `make cycle-time` | Times the whole circuit over eight cycles. |
+| `make logic-update` | Copies the logic netlist built from `rtl/` over `cells/catrac_logic.spice`. |
+
+Both `make` and `make test` install numpy and matplotlib with pip if they are missing.
+`.ci/run` installs the Debian packages it needs and then runs `make test`.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.7 to 1.9 V |
+| INP, INN | in | sensor stators, the summing nodes |
+| EXC | out | proof-mass drive, VREFN in P1 and VREFP from P2 to the next P1 |
+| VREFP, VREFN, VCM | in | 1.65 V, 0.15 V and 0.9 V from outside |
+| MCLK | in | 1 MHz master clock |
+| RST_N | in | asynchronous reset, active low; holds P1 and clears the integrators |
+| RANGE1, RANGE0 | in | 00 selects +-0.5 pF, 11 selects +-2 pF; 01 and 10 are reserved and select +-2 pF |
+| DOUT | out | bitstream, 1 when C1 - C2 is above the mid-point |
+| DSTB | out | DOUT is valid at its rising edge |
+
+A RANGE change is taken at the next P1 and clears both integrators for that P1. Records
+start 16 cycles after reset.
+
+## Source tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `catrac.spice` is the top level, `catrac_logic.spice` is generated from `rtl/` |
+| `rtl/` | PHASEGEN, the range control and the output control, SystemVerilog |
+| `flow/` | the Yosys script that maps the logic to sky130_fd_sc_hd |
+| `benches/` | ngspice decks, the sensor model, and the logic testbench |
+| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner and the dev runner `ngsim.tcl` |
+| `signoff/` | `catrac.toml`, the locked limits, and `pending` |
+| `tests/` | Tcl tests of the bitstream figures and the sensor model, cases and the planted fault |
+| `doc/` | design review table, design failures, plot |
