@@ -79,10 +79,10 @@ transistor-level runs added are at the end.
        scale is +-0.445 pF. A 0.9 FS input of 0.45 pF is above it and the loop saturates,
        while the function row, at half scale, still passes.
      - high
-     - Not built yet: a gain trim common to both ranges on every Cdac1 unit, and a
-       whole-circuit check at 0.9 of the specified full scale at the slow and fast
-       corners. Both are on the pending list.
-     - Pending.
+     - A whole-circuit check at 0.9 of the specified full scale runs at the slow and
+       fast corners and misses (10.72 and 10.22 %FS against 10). The gain trim common to
+       both ranges on every Cdac1 unit is not built yet; both are on the pending list.
+     - Row ``function_fullscale`` (bench ``fullscale``), pending.
    * - DR1b
      - 3.3 pC into a 3 pF return pair needs 1.1 V of drive, but the ICMFB output swings
        about 0.5 V from mid-supply at the fast corner, so the loop saturated with 16.8 mV

@@ -39,22 +39,22 @@ v1 in P3 and integrates it with DAC2 in P4, when DOUT is updated.
 ## Results
 
 Every figure below is from the schematic, simulated as transistors with the kit's
-models, junction areas and estimated wire loads, by `signoff run signoff/catrac.toml`
-on this machine on 2026-12-19, or by `signoff sim` of the named benches where the row
-says so, after the last change to the front end. None comes from an
+models, junction areas and estimated wire loads, by `bash .ci/run` (which ends in
+`signoff run signoff/catrac.toml`) on a clean clone of commit d5a7a26, on this machine
+on 2026-12-20. None comes from an
 extracted layout or from the model, because neither exists yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Input-referred noise, .noise estimate | at most 6 aF/rtHz | 4.92 aF/rtHz | slow (2.96 tt, 2.98 fast) | schematic; the row wants the extracted front end |
 | Noise at typical (stretch) | at most 3 aF/rtHz | 2.98 aF/rtHz | tt | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -7.83 fF (mean -2.67, sigma 1.72) | tt, 30 samples | schematic (`signoff sim ... fe_offset fe_settle`) |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -7.83 fF (mean -2.67, sigma 1.72) | tt, 30 samples | schematic |
 | Range ratio | 3.98 to 4.02 | 3.9957 | fast, 10 samples a corner | schematic |
-| Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.144% (missed) | slow (0.0008% tt, 0.001% fast) | schematic (`signoff sim ... fe_offset fe_settle`) |
+| Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.144% (missed) | slow (0.0008% tt, 0.001% fast) | schematic; the row wants the extracted front end |
 | Power, whole circuit with excitation | at most 1.4 mW | 0.817 mW | tt | schematic |
-| Function, 96-cycle record at half scale | at most 10 %FS | 6.87 %FS | fast (5.89 slow, 0.09 tt) | schematic |
-| Function at 0.9 of the specified full scale | at most 10 %FS | 10.72 %FS (missed) | slow (10.22 fast) | schematic |
-| Function, two 256-cycle records | at most 2 %FS | AGREEMENT_FIGURE | tt | schematic |
+| Function, 96-cycle record at half scale | at most 10 %FS | 10.79 %FS (missed) | fast (4.41 slow, 0.095 tt) | schematic |
+| Function at 0.9 of the specified full scale | at most 10 %FS | 10.72 %FS (missed) | slow (10.23 fast) | schematic |
+| Function, two 256-cycle records | at most 2 %FS | 0.24 %FS (0.05 at +0.9 FS in +-0.5 pF, 0.24 at -0.9 FS in +-2 pF) | tt | schematic |
 | Front-end loop phase margin | at least 60 deg | 69.3 deg | slow | schematic |
 | int2 loop phase margin | at least 60 deg | 74.6 deg | tt | schematic |
 | Bias start-up | at most 20 us | 0.50 us | slow | schematic |
@@ -65,14 +65,17 @@ extracted layout or from the model, because neither exists yet.
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
 The 96-cycle records lose their accuracy at the slow and fast corners because full scale
-is 2 Cdac1, a MIM capacitor, while the sensor is not: at the fast corner a 0.45 pF input
-is above the real full scale. A common gain trim on the DAC units is planned.
+is 2 Cdac1, a MIM capacitor, while the sensor is not. At the fast corner full scale is
+11% small, which alone reads a half-scale input 6.2 %FS high, and a 96-cycle record
+adds up to about two bits of quantization; a 0.45 pF input lies above the real full
+scale there. A common gain trim on the DAC units is planned.
 
 The whole circuit took 12.65 s of simulation per conversion cycle at the typical corner
 on one core (`make cycle-time`: 8 cycles after reset, 7296 time points, 2026-12-19), about
 650 MOSFETs and 820 time points a cycle. The 256-cycle records therefore take about 55
-minutes each, and a whole CI run takes about an hour on 8 cores, which is over the
-30 minutes aimed at. The miss is on the pending list.
+minutes each. The clean-clone run of `.ci/run` above took 83 minutes on 8 cores, for
+part of it beside other simulations, which is well over the 30 minutes aimed at. The
+miss is on the pending list.
 
 ## Using it
 
