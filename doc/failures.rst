@@ -68,5 +68,9 @@ Simulation
 - **The 256-cycle records never ran.** The record runner opened each ngspice run as a
   pipe with its output sent to a file, which Tcl refuses. It now drains each run's
   output into its log as it comes.
+- **The 256-cycle records timed out.** With the bench's limit at 60 minutes, both
+  records were stopped before they ended: each needs about 59 minutes of one core at
+  typical, more beside other runs. The agreement bench now has 100 minutes and the
+  96-cycle records 80.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.
