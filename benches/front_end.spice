@@ -13,7 +13,8 @@ vd d_src 0 pulse({d_low} {d_high} 0.53u 2n 2n 3.996u 8u)
 rd d_src d 1k
 
 * BLOCKS
-xlogic mclk_pin rst_pin range0_pin range1_pin d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
+xgap mclk_pin mclk_late vdd_pin 0 gap_delay
+xlogic mclk_pin mclk_late rst_pin range0_pin range1_pin d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
 + dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb vdd_pin 0 catrac_logic
 xbias ib1 ib2 ib3 vdd_pin 0 bias
 xfrontend inp_pin inn_pin v1p v1n excb p1 p1e wide clr cr1 cs1 dac1_h dac1_l dac1w_h dac1w_l

@@ -3,10 +3,12 @@
 
 module logic_tb;
   localparam real PERIOD = 1000.0;
-  localparam real MIN_GAP = 2.0;     // six delay cells of unit delay give about 12 ns
+  localparam real MIN_GAP = 2.0;
+  localparam real GAP_DELAY = 4.0;  // the RC delay cell, about 3.5 ns as transistors
   localparam real MAX_GAP = 60.0;
 
   logic mclk = 1'b0, rst_n, d = 1'b0;   // rst_n starts unknown and falls at 5 ns
+  wire mclk_late;                       // MCLK through the gap delay cell
   logic [1:0] range_sel = 2'b00;
   wire p1, p1e, p2, p3, p3e, p4, pexc, dac1_h, dac1_l, dac1w_h, dac1w_l, dac2_h, dac2_l;
   wire wide, clr, cr1, cs1, cr2, cs2, dout, dstb;
@@ -17,7 +19,7 @@ module logic_tb;
 `else
     .range_sel,
 `endif
-    .mclk, .rst_n, .d,
+    .mclk, .mclk_late, .rst_n, .d,
     .p1, .p1e, .p2, .p3, .p3e, .p4, .pexc,
     .dac1_h, .dac1_l, .dac1w_h, .dac1w_l, .dac2_h, .dac2_l,
     .wide, .clr, .cr1, .cs1, .cr2, .cs2, .dout, .dstb
@@ -41,6 +43,7 @@ module logic_tb;
 
   // MCLK
   always #(PERIOD / 2) mclk = ~mclk;
+  assign #(GAP_DELAY) mclk_late = mclk;
 
   // COMPARATOR
   // d moves once, 1 to 50 ns after each P1 rise, from a fixed-seed sequence.

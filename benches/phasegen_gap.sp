@@ -1,5 +1,6 @@
 Phase gaps of catrac_logic as kit-cell transistors
 .include $ROOT/cells/catrac_logic.spice
+.include $ROOT/cells/gap_delay.spice
 .param vdd=1.8
 
 * SUPPLY
@@ -23,7 +24,8 @@ rrange1 range_source1 range_sel1 1k
 vd d_source 0 pwl(0 0 6.53u 0 6.531u {vdd} 10.53u {vdd} 10.531u 0)
 rd d_source d 1k
 
-xlogic mclk rst_n range_sel0 range_sel1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
+xgap mclk mclk_late vdd vss gap_delay
+xlogic mclk mclk_late rst_n range_sel0 range_sel1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
 + dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb vdd vss catrac_logic
 
 * LOADS

@@ -8,3 +8,8 @@ xcatrac vdd_pin 0 inp_pin inn_pin exc_pin vrefp_pin vrefn_pin vcm_pin mclk_pin r
 + range1_pin range0_pin dout_pin dstb_pin catrac
 cpin_dout dout_pin 0 2p
 cpin_dstb dstb_pin 0 2p
+
+* Device bypass skips the evaluation of MOSFETs whose terminals have not moved,
+* most of the logic in any time step. Checked on the two 256-cycle records, whose
+* bitstream means it leaves unchanged (doc/failures.rst).
+.option bypass=1

@@ -3,7 +3,8 @@
 .subckt catrac vdd vss inp inn exc vrefp vrefn vcm mclk rst_n range1 range0 dout dstb
 
 * LOGIC
-xlogic mclk rst_n range0 range1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
+xgap mclk mclk_late vdd vss gap_delay
+xlogic mclk mclk_late rst_n range0 range1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
 + dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb vdd vss catrac_logic
 
 * BIAS
@@ -21,6 +22,7 @@ xexc pexc exc excb vrefp vrefn vdd vss exc_driver
 
 * ESTIMATED WIRE LOADS
 * phase lines run the length of the front end
+cw_mclk_late mclk_late vss 10f
 cw_p1 p1 vss 60f
 cw_p1e p1e vss 40f
 cw_p2 p2 vss 10f

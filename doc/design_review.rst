@@ -52,8 +52,10 @@ transistor-level runs added are at the end.
      - A 10 ns phase gap needs about 30 kit cells and pushes the whole circuit past its
        CPU budget.
      - high
-     - Gaps of 2 to 5 ns at the fast corner. As transistors a delay cell is about
-       0.28 ns at the fast corner, so the chain has eight cells; PHASEGEN has 19 cells.
+     - Gaps of 2 to 5 ns at the fast corner from one RC delay (a kit buffer, 15 kOhm of
+       high-resistance poly, 0.2 pF of MIM and a kit buffer), because a chain of kit
+       delay cells needed eight cells and set most of the whole circuit's time points.
+       PHASEGEN has 13 cells and the delay two.
      - Rows ``phase_gap`` (every corner) and ``phase_gap_fast`` (bench ``phasegen_gap``);
        the seconds per cycle in the README.
    * - DR6

@@ -44,7 +44,21 @@ Logic
   after each MCLK edge, the early copies end one gap after the mid-phase MCLK edge,
   and the DAC pairs follow the phases. The logic is 44 cells.
 - **Six delay cells gave gaps of 1.2 ns at the fast corner.** As transistors a
-  dlygate4sd3_1 is about 0.28 ns there, under its Liberty delay. The chain has eight.
+  dlygate4sd3_1 is about 0.28 ns there, under its Liberty delay. The chain had eight,
+  until the RC delay below replaced it.
+- **The delay chain set the whole circuit's time step.** Its eight cells toggled at
+  every MCLK edge, so about 65 to 80 time points fell in the first 5 ns after each
+  edge. The gap now comes from one RC delay: a kit buffer drives 15 kOhm of
+  high-resistance poly into a 0.2 pF MIM capacitor, and a second kit buffer squares
+  the slow edge. The gaps are 2.5 to 2.9 ns at fast, 3.4 to 3.9 ns at tt and 5.8 to
+  6.4 ns at slow, and the whole circuit takes a fifth fewer time points (5799
+  against 7282 in eight cycles).
+- **A master-slave counter of kit latches lost its sequence.** With the next state
+  taken in the gap after each falling edge and the state in the gap after each rising
+  edge, no two latches were ever open together, but a closed dlrtp_1 flipped to its
+  input in the first time step after the MCLK breakpoint, once in 8 cycles of the
+  whole circuit at reltol=1e-4 and four times in 20 cycles of the logic alone at
+  reltol=2e-4. The counter is two flip-flops again, clocked one buffer after MCLK.
 - **P1 fell 5 ns late.** Yosys drove the P1 port through a buf_1 because DSTB was the
   same net, and P1 carried 0.4 pF. DOUT and DSTB now have their own buf_4 drivers.
 - **p1e pulsed again before P1 ended.** The early copy was gated by MCLK, which rises
@@ -72,5 +86,32 @@ Simulation
   records were stopped before they ended: each needs about 59 minutes of one core at
   typical, more beside other runs. The agreement bench now has 100 minutes and the
   96-cycle records 80.
+- **The logic lost its phase sequence at reltol=1e-3.** A looser reltol would halve
+  the whole circuit's time points, so five logics and clocks were tried, each at
+  1e-3 with trtol=7 on the logic alone (32 or 20 cycles) and on the whole circuit (8
+  or 32 cycles):
+
+  - the eight-cell chain: P2 rose 1 ns after the MCLK edge with P1 still high, because
+    one 0.64 ns step across the MCLK ramp resolved the whole chain;
+  - the RC delay with the two flip-flop counter: P4 went straight to P2 at 10 of 128
+    edges of a 32-cycle whole-circuit run;
+  - the latch counter above: P4 twice or P1 twice, 4 times in 20 cycles;
+  - the next state in flip-flops on the falling edge and the state on the rising
+    edge: 12 sequence errors in 32 cycles of the logic alone;
+  - an extra MCLK vertex 50 ps into each ramp: 7 errors in 32 cycles; and a sine clock
+    squared by kit inverters, which has no breakpoints: the sequence was lost even
+    at reltol=1e-4.
+
+  Every error came in the first time step after an MCLK breakpoint. The kit's cell
+  netlists carry no junction areas, and in these runs internal stack nodes of the
+  cells swung to -1.4 V and +4.1 V. On the latch counter, gear integration, a smaller
+  vntol and abstol, and the kit cells extracted with their junction areas did not
+  help either. The
+  whole-circuit records therefore stay at reltol=1e-4 and trtol=20, with device
+  bypass; trtol=40 also lost a phase in 8 cycles. Bypass was checked on the two
+  256-cycle records at tt (``signoff sim`` of bench ``agreement``, run side by side
+  with and without it): the bitstream densities were 0.94917 against 0.94918 at
+  +0.9 FS in the +-0.5 pF range and 0.050750 against 0.050735 at -0.9 FS in the
+  +-2 pF range, 0.003 %FS apart, and the records took 52 and 67 minutes.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.

@@ -1,6 +1,7 @@
 // Logic of the CATRAC modulator: phases, range and switch controls.
 module catrac_logic (
   input  logic       mclk,
+  input  logic       mclk_late,   // MCLK through the gap delay cell
   input  logic       rst_n,
   input  logic [1:0] range_sel,
   input  logic       d,
@@ -10,10 +11,10 @@ module catrac_logic (
   output logic       cr1, cs1, cr2, cs2,
   output logic       dout, dstb
 );
-  logic run, mclk_late;
+  logic run;
 
   phasegen phases (
-    .mclk, .rst_n, .p1, .p1e, .p2, .p3, .p3e, .p4, .run, .mclk_late
+    .mclk, .mclk_late, .rst_n, .p1, .p1e, .p2, .p3, .p3e, .p4, .run
   );
 
   range_control ranges (

@@ -1,14 +1,14 @@
 // Four-phase non-overlapping clock generator with early copies of P1 and P3.
 module phasegen (
   input  logic mclk,
+  input  logic mclk_late,    // MCLK after the RC gap delay
   input  logic rst_n,
   output logic p1, p1e, p2, p3, p3e, p4,
-  output logic run,          // high once reset has been released at a falling MCLK edge
-  output logic mclk_late     // MCLK after the gap delay
+  output logic run           // high once reset has been released at a falling MCLK edge
 );
   logic [1:0] state;         // Johnson code 00 01 11 10 for P1 to P4
-  logic [6:0] chain;
-  logic open;                // low during the gap after each rising MCLK edge
+  logic mclk_buffered;
+  logic open;                // low in the gap after each rising MCLK edge
   logic hold_p1e;            // low in the second half of a running P1
 
   // RESET RELEASE
@@ -19,41 +19,34 @@ module phasegen (
     else        run <= 1'b1;
 
   // PHASE COUNTER
-  // Clocked one delay cell after MCLK, so it changes well inside the gap mask.
-  always_ff @(posedge chain[0] or negedge run)
+  // Clocked one buffer after MCLK, so the mask has closed every phase before
+  // the state moves.
+  sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(mclk), .X(mclk_buffered));
+
+  always_ff @(posedge mclk_buffered or negedge run)
     if (!run) state <= 2'b00;
     else      state <= {state[0], ~state[1]};
 
-  // GAP DELAY
-  // As transistors a delay cell is about 0.28 ns at the fast corner, under its
-  // Liberty figure, so eight are needed for gaps of at least 2 ns there.
-  sky130_fd_sc_hd__dlygate4sd3_1 delay0 (.A(mclk),     .X(chain[0]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay1 (.A(chain[0]), .X(chain[1]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay2 (.A(chain[1]), .X(chain[2]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay3 (.A(chain[2]), .X(chain[3]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay4 (.A(chain[3]), .X(chain[4]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay5 (.A(chain[4]), .X(chain[5]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay6 (.A(chain[5]), .X(chain[6]));
-  sky130_fd_sc_hd__dlygate4sd3_1 delay7 (.A(chain[6]), .X(mclk_late));
+  // GAP MASK
+  // The gap lasts from the rising MCLK edge to the same edge through the RC
+  // delay, and every phase is masked in it.
+  sky130_fd_sc_hd__nand3b_1 mask (.A_N(mclk_late), .B(mclk), .C(run), .Y(open));
 
   // PHASE DECODE
-  // Every phase is masked from the rising edge until the delay has passed, so the
-  // counter changes while all four are low. The gates are kit cells so that
-  // synthesis keeps each phase and its early copy in this order.
-  sky130_fd_sc_hd__nand3b_1 mask    (.A_N(mclk_late), .B(mclk), .C(run), .Y(open));
-  // Each decode ends in an output inverter, so the four delays match. P1 drives
-  // the autozero switches, the comparator and the excitation driver, hence the
-  // stronger cell.
+  // The gates are kit cells so that synthesis keeps each phase and its early
+  // copy in this order. Each decode ends in an output inverter, so the four
+  // delays match. P1 drives the autozero switches, the comparator and the
+  // excitation driver, hence the stronger cell.
   sky130_fd_sc_hd__and4bb_2 decode1 (.A_N(state[1]), .B_N(state[0]), .C(open), .D(open), .X(p1));
   sky130_fd_sc_hd__and3b_1  decode2 (.A_N(state[1]), .B(state[0]), .C(open), .X(p2));
   sky130_fd_sc_hd__and3_1   decode3 (.A(state[1]), .B(state[0]), .C(open), .X(p3));
   sky130_fd_sc_hd__and3b_1  decode4 (.A_N(state[0]), .B(state[1]), .C(open), .X(p4));
 
   // EARLY COPIES
-  // The input reset and int2's right plates open one gap delay after the falling
-  // MCLK edge in the middle of their phase, half a period ahead of it. The late
-  // MCLK is low when the phase ends, so a copy cannot pulse again then. In reset
-  // p1e stays with p1.
+  // The input reset and int2's right plates open one gap after the falling MCLK
+  // edge in the middle of their phase, half a period ahead of it. The late MCLK
+  // is low when the phase ends, so a copy cannot pulse again then. In reset p1e
+  // stays with p1.
   sky130_fd_sc_hd__nand2b_1 early_hold (.A_N(mclk_late), .B(run), .Y(hold_p1e));
   sky130_fd_sc_hd__and2_1   early1     (.A(p1), .B(hold_p1e), .X(p1e));
   sky130_fd_sc_hd__and2_1   early3     (.A(p3), .B(mclk_late), .X(p3e));

@@ -3,7 +3,7 @@
 # Turns the flat Yosys netlist of catrac_logic into one SPICE subcircuit of
 # sky130_fd_sc_hd instances, pins in the order of the kit's own subcircuits.
 
-set ports {mclk rst_n range_sel0 range_sel1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
+set ports {mclk mclk_late rst_n range_sel0 range_sel1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
     dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb}
 set supplies {VPWR vdd VPB vdd VGND vss VNB vss}
 
