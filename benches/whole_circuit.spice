@@ -11,5 +11,5 @@ cpin_dstb dstb_pin 0 2p
 
 * Device bypass skips the evaluation of MOSFETs whose terminals have not moved,
 * most of the logic in any time step. Checked on the two 256-cycle records, whose
-* bitstream means it leaves unchanged (doc/failures.rst).
+* bitstream means it leaves within 0.003 %FS.
 .option bypass=1

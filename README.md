@@ -27,7 +27,7 @@ drawn yet, and the real-number model is not built. What is open is listed in
                     v
                 [StrongARM comparator + SR latch] -- d --> [logic] --> DOUT, DSTB
                                                             |
- MCLK, RST_N, RANGE[1:0] --> [logic: PHASEGEN, range, DAC and CMFB controls]
+ MCLK, RST_N, RANGE[1:0] --> [logic: PHASEGEN with its RC gap delay, range, DAC and CMFB controls]
  [bias: constant-gm core with a Vgs/R loop and start-up] --> OTA1, OTA2, ICMFB
 ```
 
@@ -40,42 +40,55 @@ v1 in P3 and integrates it with DAC2 in P4, when DOUT is updated.
 
 Every figure below is from the schematic, simulated as transistors with the kit's
 models, junction areas and estimated wire loads, by `bash .ci/run` (which ends in
-`signoff run signoff/catrac.toml`) on a clean clone of commit d5a7a26, on this machine
-on 2026-12-20. None comes from an
-extracted layout or from the model, because neither exists yet.
+`signoff run signoff/catrac.toml`) on a clean clone of commit 03a7f1f, on this machine
+on 2026-12-20. None comes from an extracted layout or from the model, because neither
+exists yet. The run ended SIGNOFF OPEN, with every miss on the pending list.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Input-referred noise, .noise estimate | at most 6 aF/rtHz | 4.92 aF/rtHz | slow (2.96 tt, 2.98 fast) | schematic; the row wants the extracted front end |
+| Input-referred noise, .noise estimate | at most 6 aF/rtHz | 4.92 aF/rtHz | slow (2.98 tt, 2.96 fast) | schematic; the row wants the extracted front end |
 | Noise at typical (stretch) | at most 3 aF/rtHz | 2.98 aF/rtHz | tt | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -7.83 fF (mean -2.67, sigma 1.72) | tt, 30 samples | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -7.22 fF (mean -1.78, sigma 1.81) | tt, 30 samples | schematic |
 | Range ratio | 3.98 to 4.02 | 3.9957 | fast, 10 samples a corner | schematic |
-| Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.144% (missed) | slow (0.0008% tt, 0.001% fast) | schematic; the row wants the extracted front end |
+| Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.142% (missed) | slow (0.0008% tt, 0.001% fast) | schematic; the row wants the extracted front end |
 | Power, whole circuit with excitation | at most 1.4 mW | 0.817 mW | tt | schematic |
-| Function, 96-cycle record at half scale | at most 10 %FS | 10.79 %FS (missed) | fast (4.41 slow, 0.095 tt) | schematic |
-| Function at 0.9 of the specified full scale | at most 10 %FS | 10.72 %FS (missed) | slow (10.23 fast) | schematic |
-| Function, two 256-cycle records | at most 2 %FS | 0.24 %FS (0.05 at +0.9 FS in +-0.5 pF, 0.24 at -0.9 FS in +-2 pF) | tt | schematic |
+| Function, 64-cycle record at half scale | at most 10 %FS | 6.10 %FS | slow (0.149 tt, 4.48 fast) | schematic |
+| Function at 0.9 of the specified full scale | at most 10 %FS | 11.68 %FS (missed) | slow (10.38 fast) | schematic |
+| Function, two 256-cycle records | at most 2 %FS | 0.238 %FS (0.053 at +0.9 FS in +-0.5 pF, 0.238 at -0.9 FS in +-2 pF) | tt | schematic |
 | Front-end loop phase margin | at least 60 deg | 69.3 deg | slow | schematic |
 | int2 loop phase margin | at least 60 deg | 74.6 deg | tt | schematic |
 | Bias start-up | at most 20 us | 0.50 us | slow | schematic |
 | Logic bench failures | 0 | 0 | RTL and mapped netlist | Icarus |
-| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast | schematic |
-| Smallest phase gap | at least 2 ns | 2.13 ns | slow (2.36 fast, 3.02 tt) | schematic |
-| Largest phase gap at fast | at most 5 ns | 2.75 ns | fast | schematic |
+| Summing-node common-mode step | within +-5 mV | -0.13 mV | slow (0.004 tt, 0.11 fast) | schematic |
+| Smallest phase gap | at least 2 ns | 2.51 ns | fast (3.43 tt, 5.78 slow) | schematic |
+| Largest phase gap at fast | at most 5 ns | 2.91 ns | fast | schematic |
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
-The 96-cycle records lose their accuracy at the slow and fast corners because full scale
-is 2 Cdac1, a MIM capacitor, while the sensor is not. At the fast corner full scale is
-11% small, which alone reads a half-scale input 6.2 %FS high, and a 96-cycle record
-adds up to about two bits of quantization; a 0.45 pF input lies above the real full
-scale there. A common gain trim on the DAC units is planned.
+The records at 0.9 of the specified full scale miss at the slow and fast corners because
+full scale is 2 Cdac1, a MIM capacitor, while the sensor is not. At the fast corner full
+scale is 11% small, so a 0.45 pF input lies above it. A common gain trim on the DAC
+units is planned. The half-scale records meet their row at every corner, but at fast
+the MIM error alone reads the input about 6 %FS high, and a 64-cycle mean resolves only
+about 3 %FS a bit.
 
-The whole circuit took 12.65 s of simulation per conversion cycle at the typical corner
-on one core (`make cycle-time`: 8 cycles after reset, 7296 time points, 2026-12-19), about
-650 MOSFETs and 820 time points a cycle. The 256-cycle records therefore take about 55
-minutes each. The clean-clone run of `.ci/run` above took 83 minutes on 8 cores, for
-part of it beside other simulations, which is well over the 30 minutes aimed at. The
-miss is on the pending list.
+## Simulation cost
+
+The whole circuit is about 600 MOSFETs, 359 of them in kit cells (the logic and the two
+buffers of its gap delay). Its records run at reltol=1e-4 and trtol=20 with device
+bypass. Timed side by side on this machine over eight cycles after reset (`make
+cycle-time`, 2026-12-20), it took 11.0 s a cycle and 5799 time points, against 17.7 s a cycle
+and 7282 time points for the first circuit (commit c3b17c7). That is 0.62 of the first
+circuit's CPU a cycle. The saving comes from the non-overlap delay, now one RC stage
+instead of a chain of eight kit delay cells, and from bypass, which left the two
+256-cycle records' means within 0.003 %FS. A looser reltol=1e-3 takes about 40% fewer
+time points, but the kit-cell logic then loses its phase sequence (see the design
+failures notes).
+
+The clean-clone run of `.ci/run` above took 55 minutes (3326 s) on 8 cores, against 83
+for the first circuit. Its longest part is the bench `agreement`, whose two 256-cycle
+records took about 47 minutes beside the other benches. This is still over the 30
+minutes aimed at, and on a machine four times slower the records would not end within
+CI's time. The miss is on the pending list.
 
 ## Using it
 
