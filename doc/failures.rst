@@ -86,32 +86,37 @@ Simulation
   records were stopped before they ended: each needs about 59 minutes of one core at
   typical, more beside other runs. The agreement bench now has 100 minutes and the
   96-cycle records 80.
-- **The logic lost its phase sequence at reltol=1e-3.** A looser reltol would halve
-  the whole circuit's time points, so five logics and clocks were tried, each at
-  1e-3 with trtol=7 on the logic alone (32 or 20 cycles) and on the whole circuit (8
-  or 32 cycles):
+- **The logic lost its phase sequence at reltol=1e-3.** A looser reltol takes about
+  40% fewer time points in the whole circuit, so six logics and clocks were tried at
+  reltol=1e-3 and trtol=7:
 
-  - the eight-cell chain: P2 rose 1 ns after the MCLK edge with P1 still high, because
-    one 0.64 ns step across the MCLK ramp resolved the whole chain;
-  - the RC delay with the two flip-flop counter: P4 went straight to P2 at 10 of 128
-    edges of a 32-cycle whole-circuit run;
-  - the latch counter above: P4 twice or P1 twice, 4 times in 20 cycles;
-  - the next state in flip-flops on the falling edge and the state on the rising
-    edge: 12 sequence errors in 32 cycles of the logic alone;
-  - an extra MCLK vertex 50 ps into each ramp: 7 errors in 32 cycles; and a sine clock
-    squared by kit inverters, which has no breakpoints: the sequence was lost even
-    at reltol=1e-4.
+  - the eight-cell chain, logic alone: P2 rose 1 ns after the MCLK edge with P1 still
+    high, because one 0.64 ns step across the MCLK ramp resolved the whole chain;
+  - the RC delay with the two flip-flop counter, whole circuit: P4 went straight to P2
+    at 10 of 128 edges in 32 cycles;
+  - the latch counter above, logic alone: P4 twice or P1 twice, 4 times in 20 cycles;
+  - the next state in flip-flops on the falling edge and the state on the rising edge,
+    logic alone: 12 sequence errors in 32 cycles;
+  - the flip-flop counter with an extra MCLK vertex 50 ps into each ramp, whole
+    circuit: 7 errors in 32 cycles;
+  - a sine clock squared by kit inverters, which has no breakpoints: the sequence was
+    lost on the logic alone, and on the whole circuit even at reltol=1e-4.
 
-  Every error came in the first time step after an MCLK breakpoint. The kit's cell
-  netlists carry no junction areas, and in these runs internal stack nodes of the
-  cells swung to -1.4 V and +4.1 V. On the latch counter, gear integration, a smaller
-  vntol and abstol, and the kit cells extracted with their junction areas did not
-  help either. The
-  whole-circuit records therefore stay at reltol=1e-4 and trtol=20, with device
-  bypass; trtol=40 also lost a phase in 8 cycles. Bypass was checked on the two
-  256-cycle records at tt (``signoff sim`` of bench ``agreement``, run side by side
-  with and without it): the bitstream densities were 0.94917 against 0.94918 at
-  +0.9 FS in the +-0.5 pF range and 0.050750 against 0.050735 at -0.9 FS in the
-  +-2 pF range, 0.003 %FS apart, and the records took 52 and 67 minutes.
+  Each of the five errors that were followed step by step came within an MCLK ramp, in
+  the first or second time step after its breakpoint. The kit's cell netlists carry no
+  junction areas, and in these runs internal stack nodes of the cells swung to -1.4 V
+  and +4.1 V. On the latch counter, gear integration, a smaller vntol and abstol, and
+  the kit cells extracted with their junction areas did not help either. The
+  whole-circuit records therefore stay at reltol=1e-4 and trtol=20, with device bypass;
+  trtol=40 also lost a phase in 8 cycles. Bypass was checked on the two 256-cycle
+  records at tt (``signoff sim`` of bench ``agreement``, run side by side with and
+  without it): the bitstream densities were 0.94917 against 0.94918 at +0.9 FS in the
+  +-0.5 pF range and 0.050750 against 0.050735 at -0.9 FS in the +-2 pF range, 0.003 %FS
+  apart, and the records took 52 and 67 minutes.
+- **The CI run still takes 55 minutes.** With the RC delay and bypass the whole circuit
+  costs 0.62 of the first circuit's CPU a cycle, and the clean-clone run of ``.ci/run``
+  took 3326 s on 8 cores. The agreement bench starts about 10 minutes in, once the
+  rows listed before it have taken their runs, and its records then take about 47
+  minutes beside the other benches. The miss stays on the pending list.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.
