@@ -52,7 +52,7 @@ transistor-level runs added are at the end.
      - A 10 ns phase gap needs about 30 kit cells and pushes the whole circuit past its
        CPU budget.
      - high
-     - Gaps of 2 to 5 ns at the fast corner from one RC delay (a kit buffer, 15 kOhm of
+     - Gaps of 2 to 5 ns at the fast corner from one RC delay (a kit buffer, 16 kOhm of
        high-resistance poly, 0.2 pF of MIM and a kit buffer), because a chain of kit
        delay cells needed eight cells and set most of the whole circuit's time points.
        PHASEGEN has 13 cells and the delay two.

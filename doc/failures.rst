@@ -48,7 +48,7 @@ Logic
   until the RC delay below replaced it.
 - **The delay chain set the whole circuit's time step.** Its eight cells toggled at
   every MCLK edge, so about 65 to 80 time points fell in the first 5 ns after each
-  edge. The gap now comes from one RC delay: a kit buffer drives 15 kOhm of
+  edge. The gap now comes from one RC delay: a kit buffer drives 16 kOhm of
   high-resistance poly into a 0.2 pF MIM capacitor, and a second kit buffer squares
   the slow edge. The gaps are 2.5 to 2.9 ns at fast, 3.4 to 3.9 ns at tt and 5.8 to
   6.4 ns at slow, and the whole circuit takes a fifth fewer time points (5799
