@@ -100,7 +100,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic netlist and runs a short whole-circuit conversion at typical (about 32 cycles, half-scale input). It prints the bitstream mean and writes `build/demo_record.png` with the bitstream and the integrator outputs; `doc/demo_record.png` is a copy from one such run. |
+| `make` | Builds the logic netlist and runs a short whole-circuit conversion at typical (about 32 cycles, half-scale input). It prints the bitstream mean and writes `build/demo_record.png` with the bitstream and the integrator outputs; `doc/demo_record.png` is a copy from one such run. It took 5 min 48 s on this machine on 2026-12-20, and prints nothing while ngspice runs. |
 | `make test` | Runs the Tcl tests and the logic build, then `signoff run signoff/catrac.toml`, whole. |
 | `make cycle-time` | Times the whole circuit over eight cycles. |
 | `make logic-update` | Copies the logic netlist built from `rtl/` over `cells/catrac_logic.spice`. |
