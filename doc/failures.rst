@@ -53,6 +53,10 @@ Logic
   the slow edge. The gaps are 2.5 to 2.9 ns at fast, 3.4 to 3.9 ns at tt and 5.8 to
   6.4 ns at slow, and the whole circuit takes a fifth fewer time points (5799
   against 7282 in eight cycles).
+- **The first gap delay never toggled.** Its input buffer was written with the pins in
+  the wrong order, output before the supplies, so MCLK never reached the RC node and
+  the phases stopped after P2. The kit's pin order is A, VGND, VNB, VPB, VPWR, X, and
+  the cell now follows it.
 - **A master-slave counter of kit latches lost its sequence.** With the next state
   taken in the gap after each falling edge and the state in the gap after each rising
   edge, no two latches were ever open together, but a closed dlrtp_1 flipped to its
