@@ -122,5 +122,64 @@ Simulation
   took 3326 s on 8 cores. The agreement bench starts about 10 minutes in, once the
   rows listed before it have taken their runs, and its records then take about 47
   minutes beside the other benches. The miss stays on the pending list.
+- **Why the counter raced, and why a looser tolerance still cannot be used.** Saving
+  every time point of a 32-cycle whole-circuit run at reltol=1e-3 showed where the
+  sequence is lost. After the breakpoint at the start of an MCLK ramp, ngspice normally
+  takes a first step of 0.1 ns (a tenth of the 1 ns ramp). At 23 of about 130 rising
+  edges it did not cut the step, and the first step was 0.49 to 0.74 ns, across the
+  whole threshold crossing. In one such step P3 fell and P4 rose before its gap, and
+  the runs lost the sequence at edges like it (P4 twice, or P4 then P2). Uncut edges
+  appear at reltol=1e-4 too (6 in 32 cycles), where the error control holds them to
+  about 0.2 ns. Two extra breakpoints 0.4 and 0.6 ns into every MCLK ramp, from a bench
+  source that drives only a resistor, kept the sequence in every 32-cycle run that was
+  tried: reltol=1e-3 with and without bypass, reltol=1e-3 with trtol=10, and
+  reltol=1e-4 with trtol=100 and 200. chgtol=1e-16 did not help (4 errors in 32
+  cycles) and took twice the points.
+
+  Keeping the sequence is not enough, because the first integrator must keep its charge
+  to a fraction of a femtofarad. The offset bench (six mismatch samples at tt,
+  ``signoff sim`` of bench ``fe_offset`` in a copy of the project whose deck carried
+  each setting's option line) moved as follows against reltol=1e-4 and trtol=20
+  without bypass:
+
+  - reltol=1e-3: up to 26 fF (one sample read -28.1 fF against -2.1 fF);
+  - reltol=1e-3 with bypass: up to 12 fF;
+  - reltol=1e-3 with xmu=0 or xmu=0.25: up to 6.6 fF;
+  - reltol=1e-4 with bypass and trtol=40: up to 1.6 fF; trtol=70: up to 26 fF;
+  - reltol=1e-4 with trtol=100: up to 18 fF;
+  - reltol=1e-3 with gear integration of order 1: within 0.08 fF;
+  - reltol=1e-4 and trtol=20 with bypass: within 0.09 fF;
+  - reltol=1e-4 with trtol=7, and reltol=3e-5 with trtol=7: within 0.05 fF, so the
+    records' own setting has converged.
+
+  All of these runs had the extra breakpoints, which themselves moved the samples by
+  at most 0.09 fF.
+
+  Only backward Euler kept the charge at a looser tolerance, which points to the
+  trapezoidal steps across the switch edges that the kit-cell logic drives without
+  breakpoints. The cost of each setting was measured side by side with the first
+  circuit (commit c3b17c7) on 8-cycle runs of ``benches/cycle_time.sp``, with four to
+  seven runs at a time:
+
+  ===========================================================  =====================
+  Setting                                                      CPU a cycle, ratio
+  ===========================================================  =====================
+  reltol=1e-4, trtol=20, bypass (today's records)               0.49 and 0.58
+  same with the extra breakpoints                               0.47
+  reltol=1e-4, trtol=40 / 70 / 100, bypass, breakpoints          0.43 / 0.35 / 0.32
+  reltol=1e-3, breakpoints                                      0.45
+  reltol=1e-3, bypass, breakpoints                              0.33
+  gear order 2, reltol=1e-4, trtol=50, bypass, breakpoints      0.57
+  gear order 1, reltol=1e-3, trtol=50, breakpoints              0.72
+  gear order 1, reltol=1e-4, trtol=200, bypass, breakpoints     0.79
+  ===========================================================  =====================
+
+  Every looser setting whose charge was checked gave it up, except backward Euler,
+  which costs more than today's. At reltol=1e-4 with bypass the plan puts the floor at
+  0.27 even with ideal logic, above a fourth, so no logic reaches it there. At
+  reltol=1e-3 the floor is 0.16 and the logic's 361 MOSFETs (the gap delay included)
+  add about 0.29 to it (0.45 measured), but the front end's charge is lost. The
+  whole-circuit records stay at reltol=1e-4, trtol=20 and bypass, without the extra
+  breakpoints, and the CPU a cycle stays on the pending list.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.

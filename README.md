@@ -80,9 +80,17 @@ cycle-time`, 2026-12-20), it took 11.0 s a cycle and 5799 time points, against 1
 and 7282 time points for the first circuit (commit c3b17c7). That is 0.62 of the first
 circuit's CPU a cycle. The saving comes from the non-overlap delay, now one RC stage
 instead of a chain of eight kit delay cells, and from bypass, which left the two
-256-cycle records' means within 0.003 %FS. A looser reltol=1e-3 takes about 40% fewer
-time points, but the kit-cell logic then loses its phase sequence (see the design
-failures notes).
+256-cycle records' means within 0.003 %FS. Two later side-by-side batches of the same
+8-cycle runs (2026-12-20, ngspice on `benches/cycle_time.sp`, four to seven runs at a
+time) gave 0.58 and 0.49.
+
+Looser tolerances were tried and not kept (see the design failures notes). With two
+extra breakpoints in every MCLK ramp the kit-cell logic keeps its phase sequence even at
+reltol=1e-3, which costs 0.45 of the first circuit (0.33 with bypass), but the offset
+bench then moves by up to 26 fF (12 fF with bypass), and trtol=40 already moves it by
+1.6 fF. Backward Euler keeps the charge at reltol=1e-3 but costs 0.72. The records'
+own setting has converged: trtol=7, and reltol=3e-5, move the offset samples by at most
+0.05 fF.
 
 The clean-clone run of `.ci/run` above took 55 minutes (3326 s) on 8 cores, against 83
 for the first circuit. Its longest part is the bench `agreement`, whose two 256-cycle
