@@ -2,7 +2,9 @@
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
+SHELL := /bin/bash
 export TMPDIR := /tmp
+export ROOT := $(CURDIR)
 
 .PHONY: all demo setup logic logic-update cycle-time test unit-tests signoff clean
 all: demo
@@ -31,9 +33,14 @@ logic-update: logic
 	cp build/logic/catrac_logic.spice cells/catrac_logic.spice
 
 # SHORT CONVERSION
+# ngspice's own progress line shows the simulated time, up to 137 us.
 demo: setup logic
-	tclsh tools/ngsim.tcl benches/demo.sp tt --cells
-	$(PYTHON) tools/plot_record.py build/dev/demo-tt/record.txt build/demo_record.png
+	@mkdir -p build/demo
+	@rm -f build/demo/record.txt
+	@echo "demo: whole circuit at tt for 137 us of simulated time"
+	set -o pipefail; stdbuf -o0 ngspice benches/demo.sp < /dev/null 2>&1 | tee build/demo/run.log
+	@grep -Eq '^bitstream_mean = [-0-9.]' build/demo/run.log || { echo "demo: ngspice gave no bitstream mean, see build/demo/run.log"; exit 1; }
+	$(PYTHON) tools/plot_record.py build/demo/record.txt build/demo_record.png
 	@echo "plot: build/demo_record.png"
 
 # SIMULATION COST

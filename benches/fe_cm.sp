@@ -1,7 +1,8 @@
 CATRAC summing-node common-mode step at the end of P2
 * The mean of INP and INN at the end of P2 against its value once the input reset
-* has opened in P1 (p1e falls a few ns before p1), in the third cycle after reset. Ccomp is MIM and the sensor is
-* not, so the slow and fast corners leave the most charge for the input loop.
+* has opened in P1 (p1e falls at mid-P1, about 0.5 us before p1), in the third cycle
+* after reset. Ccomp is MIM and the sensor is not, so the slow and fast corners leave
+* the most charge for the input loop.
 .param vdd=1.8
 .param accel=0 range_code=0 t_release=20.2u powered=1 d_low=0 d_high={vdd}
 .include $ROOT/benches/front_end.spice

@@ -25,12 +25,15 @@ vzero zero_g 0 0
 .control
 set num_threads=1
 ac dec 50 100 100k
-meas ac f_resonance_hz when vp(xquiet.spring)=-1.5707963
+meas ac resonance when vp(xquiet.spring)=-1.5707963
+echo "f_resonance_hz = $&resonance"
 tran 20n 2m 0 100n
 let excitation_part = v(driven_dcap) - v(rest_dcap)
-meas tran dcap_per_g_excited_pf avg excitation_part from=1.6m to=2m
-meas tran dcap_per_g_quiet_pf avg v(quiet_dcap) from=1.6m to=2m
-let softening_pct = 100*(dcap_per_g_excited_pf/dcap_per_g_quiet_pf - 1)
+meas tran excited avg excitation_part from=1.6m to=2m
+meas tran quiet avg v(quiet_dcap) from=1.6m to=2m
+let softening_pct = 100*(excited/quiet - 1)
+echo "dcap_per_g_quiet_pf = $&quiet"
+echo "dcap_per_g_excited_pf = $&excited"
 echo "softening_pct = $&softening_pct"
 .endc
 .end

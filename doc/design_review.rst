@@ -74,15 +74,17 @@ transistor-level runs added are at the end.
        g x 1.015 pF carries a gain error that is not the circuit's.
      - low
      - Benches state their input as the sensor model's own C1 - C2.
-     - ``tests/sensor.test`` runs the sensor check: resonance, capacitance per g at rest
-       and the softening with excitation.
+     - Rows ``sensor_resonance``, ``sensor_scale`` and ``sensor_softening`` (bench
+       ``sensor_check``): resonance, capacitance per g at rest and the softening with
+       excitation.
    * - R2.1
      - Full scale is 2 Cdac1 and Cdac1 is MIM, so at the fast corner (MIM -11%) full
        scale is +-0.445 pF. A 0.9 FS input of 0.45 pF is above it and the loop saturates,
        while the function row, at half scale, still passes.
      - high
      - A whole-circuit check at 0.9 of the specified full scale runs at the slow and
-       fast corners and misses (10.72 and 10.22 %FS against 10). The gain trim common to
+       fast corners and misses (11.68 and 10.38 %FS against 10 in the clean-clone CI run
+       of commit 03a7f1f). The gain trim common to
        both ranges on every Cdac1 unit is not built yet; both are on the pending list.
      - Row ``function_fullscale`` (bench ``fullscale``), pending.
    * - DR1b
@@ -100,3 +102,40 @@ transistor-level runs added are at the end.
      - The logic makes pexc, P1 held through the gap after it, so the steps come at the
        start of P2 and return once P1 has isolated Cint1.
      - The logic bench checks the order of pexc against P1 and P2.
+   * - R3.5
+     - With the start-up devices removed the bias settled at 6.33 uA at tt (10.36 uA when
+       started), and the start-up row still read met, because its figure was the time to
+       reach the run's own final value.
+     - high
+     - The bench loads the bias with the real bias inputs of OTA1, OTA2 and the ICMFB,
+       and a second copy on a steady supply, forced onto its running state by node sets,
+       gives the currents of a started bias. The figure is the time after the supply ramp
+       until every output stays within 5% of the forced copy, and reads 1000 us (never)
+       when an output is still outside at the end of the run.
+     - Row ``bias_startup`` (bench ``bias_start``) at every corner, with the planted fault
+       ``bias_startup_removed``, which it catches at tt and slow (6.34 and 6.65 uA against
+       10.38 and 9.66 uA). At fast (105 C) the bias without its start-up devices still
+       starts from leakage, within 3.5 us of the ramp, so the row is met there and the
+       fault is a listed miss at that corner.
+   * - R3.7
+     - A home-made runner kept its own corners, options and cell list and exited 0 when
+       ngspice failed, and a Tcl test ran and judged the sensor bench.
+     - medium
+     - Benches run through ``signoff sim`` while designing. ``make`` and ``make
+       cycle-time`` run plain decks with ngspice, and fail when ngspice gives no figure.
+       The sensor check is a bench with its own rows.
+     - Rows ``sensor_resonance``, ``sensor_scale`` and ``sensor_softening`` (bench
+       ``sensor_check``).
+   * - R3.6
+     - Reset was released at 24.000 us, on an MCLK falling edge, so the phase sequence
+       started on a race, and the records averaged DOUT over time windows that weighed
+       their first and last bits by 0.876 and 0.124.
+     - medium
+     - Reset is released at 24.25 us, a quarter period from the MCLK edges. The records
+       count DOUT at the rising edges of DSTB in a window that starts and ends away from
+       them, and print no density unless the window holds exactly the record's number
+       of bits.
+     - ``tests/bit_count.test`` runs the records' own count on a known stream (which a
+       count on the falling edges would misread), on a window one bit too long, and on a
+       stream with a missing edge; the last two must print no density. Rows
+       ``function``, ``function_fullscale`` and ``function_typical`` use the count.

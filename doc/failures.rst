@@ -20,9 +20,10 @@ Front end and integrators
 - **ICMFB charge injection.** A wide transmission gate in the autozero path gave a
   -12 mV step at tt. The switch is an NMOS with a half-size dummy, and the VCM
   reference is sampled through an identical switch so that the charge cancels.
-- **Cint1 isolation switches slowed settling.** At 10/20 um they put about 2 kOhm in
-  series with 24 pF inside the P2 loop. They are now 60/120 um; settling is still
-  short of 0.01% in 0.8 us (see the pending list).
+- **Cint1 isolation switches slowed settling.** At 10/20 um they put several kOhm in
+  series with 24 pF inside the P2 loop. They are now 60/120 um, which is still about
+  2.2 to 2.5 kOhm at the slow corner, and settling is still short of 0.01% in 0.8 us
+  (see the pending list).
 - **Offset 3 sigma of -10.7 fF.** Ccomp, Ch and Cint1 were single instances with a
   multiplier, so each took one mismatch draw for all its units and the Ccomp mismatch
   between the sides came out twice too large. Each unit is now its own instance; the
@@ -35,6 +36,11 @@ Front end and integrators
 - **Unused Cint1 units loaded the summing node.** Parking the output plates of units
   2 to 4 on VCM in the narrow range added 18 pF to each summing node. They now float
   in the narrow range, and the clear on a range change sets them again.
+
+- **The start-up row read met for a bias that never started.** Its figure was the time
+  to come within 5% of the run's own final current, so a bias stuck at 6.33 uA (10.36
+  uA when started) settled at once. The bench now compares against a copy forced onto
+  its running state and loads both with the real OTA and ICMFB bias inputs.
 
 Logic
 -----
@@ -181,5 +187,8 @@ Simulation
   add about 0.29 to it (0.45 measured), but the front end's charge is lost. The
   whole-circuit records stay at reltol=1e-4, trtol=20 and bypass, without the extra
   breakpoints, and the CPU a cycle stays on the pending list.
+- **The plain demo deck found no kit devices.** With the kit's ``.lib`` line inside
+  the included ``benches/typical.spice``, ngspice reported every sky130_fd_pr__nfet_01v8
+  as an unknown subcircuit. The ``.lib`` line now sits in each plain deck itself.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.

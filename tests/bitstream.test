@@ -29,17 +29,16 @@ test worst_last {the larger error last} -body { bitstream::worst {0.5 1.5} } -re
 test worst_first {the larger error first} -body { bitstream::worst {1.5 0.5} } -result {1.5 0}
 
 # LOGS
-test log_figures {a record's log gives its density and input} -body {
+test log_figures {a record's log gives its counted density and its input} -body {
     set figures [bitstream::figures [read_case record_log.txt]]
-    set density [expr {[bitstream::figure $figures dout_mean narrow] / [bitstream::figure $figures supply_v narrow]}]
-    list [format %.4f $density] [bitstream::figure $figures input_pf narrow]
-} -result {0.7133 4.512000e-01}
-test log_missing {a failed measure leaves its figure out, which fails} -body {
-    bitstream::figure [bitstream::figures [read_case record_log_garbled.txt]] supply_v narrow
-} -returnCodes error -result {narrow: no figure supply_v in the ngspice log}
+    list [format %.4f [bitstream::figure $figures bitstream_density narrow]] [bitstream::figure $figures input_pf narrow]
+} -result {0.7109 4.512000e-01}
+test log_missing {a count with the wrong number of edges prints no density, which fails} -body {
+    bitstream::figure [bitstream::figures [read_case record_log_garbled.txt]] bitstream_density narrow
+} -returnCodes error -result {narrow: no figure bitstream_density in the ngspice log}
 test log_garbled {a figure that is not a number is not read} -body {
-    bitstream::figure [bitstream::figures [read_case record_log_garbled.txt]] dout_mean narrow
-} -returnCodes error -result {narrow: no figure dout_mean in the ngspice log}
+    bitstream::figure [bitstream::figures [read_case record_log_garbled.txt]] input_pf narrow
+} -returnCodes error -result {narrow: no figure input_pf in the ngspice log}
 test density_out_of_range {a density above one is a misread supply} -body {
     bitstream::error_pctfs 1.2 0.25 0.5
 } -returnCodes error -match glob -result {*outside 0 to 1}

@@ -14,7 +14,7 @@ set records {
 }
 set warmup_cycles 16
 set record_cycles 256
-set t_release 24e-6
+set t_release 24.25e-6
 set t_start [expr {$t_release + $warmup_cycles * 4e-6}]
 set t_stop [expr {$t_start + $record_cycles * 4e-6}]
 
@@ -45,12 +45,14 @@ foreach {name accel range_code fs} $records {
     puts $deck ".include \"$root/benches/whole_circuit.spice\""
     puts $deck ".control"
     puts $deck "set num_threads=1"
-    puts $deck "save v(dout_pin) v(dcap) v(vdd_pin)"
-    puts $deck "tran 1n $t_stop 0 50n"
-    puts $deck "meas tran dout_mean avg v(dout_pin) from=$t_start to=$t_stop"
+    puts $deck "save v(dout_pin) v(dstb_pin) v(dcap) v(vdd_pin)"
+    puts $deck "tran 1n [expr {$t_stop + 1e-6}] 0 50n"
+    puts $deck "set record_start = $t_start"
+    puts $deck "set record_stop = $t_stop"
+    puts $deck "set record_bits = $record_cycles"
     puts $deck "meas tran input_pf avg v(dcap) from=$t_start to=$t_stop"
-    puts $deck "meas tran supply_v avg v(vdd_pin) from=$t_start to=$t_stop"
     puts $deck ".endc"
+    puts $deck ".include \"$root/benches/bit_count.spice\""
     puts $deck ".end"
     close $deck
     # each log is drained as it comes, so that a full pipe never holds one run up
@@ -74,7 +76,7 @@ foreach {name accel range_code fs} $records {
     set log [open $name.log]; set text [read $log]; close $log
     if {[catch {
         set figures [bitstream::figures $text]
-        set density [expr {[bitstream::figure $figures dout_mean $name] / [bitstream::figure $figures supply_v $name]}]
+        set density [bitstream::figure $figures bitstream_density $name]
         set input [bitstream::figure $figures input_pf $name]
         set error [bitstream::error_pctfs $density $input $fs]
     } message]} {

@@ -82,7 +82,9 @@ circuit's CPU a cycle. The saving comes from the non-overlap delay, now one RC s
 instead of a chain of eight kit delay cells, and from bypass, which left the two
 256-cycle records' means within 0.003 %FS. Two later side-by-side batches of the same
 8-cycle runs (2026-12-20, ngspice on `benches/cycle_time.sp`, four to seven runs at a
-time) gave 0.58 and 0.49.
+time) gave 0.58 and 0.49. `make cycle-time` now runs a plain deck and reports ngspice's
+own transient time, leaving out the 12 s that the kit's `.lib` call takes to read: 12.0 s
+a cycle and 5792 time points on 2026-12-20, beside three other runs.
 
 Looser tolerances were tried and not kept (see the design failures notes). With two
 extra breakpoints in every MCLK ramp the kit-cell logic keeps its phase sequence even at
@@ -108,9 +110,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic netlist and runs a short whole-circuit conversion at typical (about 32 cycles, half-scale input). It prints the bitstream mean and writes `build/demo_record.png` with the bitstream and the integrator outputs; `doc/demo_record.png` is a copy from one such run. It took 5 min 48 s on this machine on 2026-12-20, and prints nothing while ngspice runs. |
+| `make` | Builds the logic netlist and runs a plain ngspice deck of the whole circuit at typical with a half-scale input: 137 us, of which 24 bits are counted at the DSTB edges after 8 warm-up cycles. ngspice shows the simulated time as it goes. It prints the bitstream mean, writes `build/demo_record.png` with the bitstream and the integrator outputs, and fails when ngspice gives no mean. `doc/demo_record.png` is a copy from one such run, which took 5 min 12 s on this machine on 2026-12-20 and printed 0.75. |
 | `make test` | Runs the Tcl tests and the logic build, then `signoff run signoff/catrac.toml`, whole. |
-| `make cycle-time` | Times the whole circuit over eight cycles. |
+| `make cycle-time` | Times the whole circuit over eight cycles at typical, from ngspice's own transient time. |
 | `make logic-update` | Copies the logic netlist built from `rtl/` over `cells/catrac_logic.spice`. |
 
 Both `make` and `make test` install numpy and matplotlib with pip if they are missing.
@@ -141,7 +143,7 @@ start 16 cycles after reset.
 | `rtl/` | PHASEGEN, the range control and the output control, SystemVerilog |
 | `flow/` | the Yosys script that maps the logic to sky130_fd_sc_hd |
 | `benches/` | ngspice decks, the sensor model, and the logic testbench |
-| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner and the dev runner `ngsim.tcl` |
+| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner and the cycle timer |
 | `signoff/` | `catrac.toml`, the locked limits, and `pending` |
-| `tests/` | Tcl tests of the bitstream figures and the sensor model, cases and the planted fault |
+| `tests/` | Tcl tests of the bitstream figures, their cases, and the planted faults |
 | `doc/` | design review table, design failures, plot |
