@@ -139,3 +139,15 @@ transistor-level runs added are at the end.
        count on the falling edges would misread), on a window one bit too long, and on a
        stream with a missing edge; the last two must print no density. Rows
        ``function``, ``function_fullscale`` and ``function_typical`` use the count.
+   * - P4.2
+     - One 272-cycle record is about 27 minutes on a quiet core and twice that under
+       contention, and CI's time is that of its longest record.
+     - high
+     - Not met. The whole circuit runs at 0.49 to 0.62 of the first circuit's CPU a
+       cycle (reltol=1e-4, trtol=20, bypass). Two extra breakpoints in each MCLK ramp
+       keep the kit-cell logic in sequence at reltol=1e-3, but every looser setting that
+       was tried moved the offset bench's samples by 1.6 to 26 fF, and backward Euler,
+       which kept them, costs 0.72. With ideal logic the floor at reltol=1e-4 with bypass
+       is 0.27, above a fourth. The design failures notes (Simulation) give each
+       setting's cost and charge error.
+     - CI's own run time, on the pending list as ``ci_time``.

@@ -84,7 +84,10 @@ instead of a chain of eight kit delay cells, and from bypass, which left the two
 8-cycle runs (2026-12-20, ngspice on `benches/cycle_time.sp`, four to seven runs at a
 time) gave 0.58 and 0.49. `make cycle-time` now runs a plain deck and reports ngspice's
 own transient time, leaving out the 12 s that the kit's `.lib` call takes to read: 12.0 s
-a cycle and 5792 time points on 2026-12-20, beside three other runs.
+a cycle and 5792 time points on 2026-12-20, beside three other runs. Since then the
+whole-circuit decks carry extra breakpoints early in every rising MCLK ramp, without
+which the phase counter skipped P4 at some edges at the fast corner (see the design
+failures notes). They took 23% more time points over 150 us at fast.
 
 Looser tolerances were tried and not kept (see the design failures notes). With two
 extra breakpoints in every MCLK ramp the kit-cell logic keeps its phase sequence even at
