@@ -83,8 +83,8 @@ transistor-level runs added are at the end.
        while the function row, at half scale, still passes.
      - high
      - A whole-circuit check at 0.9 of the specified full scale runs at the slow and
-       fast corners and misses (11.68 and 10.38 %FS against 10 in the clean-clone CI run
-       of commit 03a7f1f). The gain trim common to
+       fast corners and misses (14.78 and 10.34 %FS against 10 in the clean-clone CI run
+       of commit 06bfc04). The gain trim common to
        both ranges on every Cdac1 unit is not built yet; both are on the pending list.
      - Row ``function_fullscale`` (bench ``fullscale``), pending.
    * - DR1b

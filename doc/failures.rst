@@ -188,15 +188,19 @@ Simulation
   whole-circuit records stay at reltol=1e-4, trtol=20 and bypass, without the extra
   breakpoints, and the CPU a cycle stays on the pending list.
 - **The phase counter skipped P4 at the fast corner.** Counting the bits at the DSTB
-  edges found 65 edges in a 64-cycle record at fast (``signoff sim`` of bench
-  ``modulator``, 2026-12-20). At 12 of about 120 rising MCLK edges ngspice took no cut
-  after the breakpoint at the start of the ramp, and its first step was 0.197 ns. In
-  that one step, with MCLK at about 0.37 V, P3 fell to 0.92 V and P4 rose to 0.54 V, and
-  the counter went on from P4 to P1 in the same edge, so P1 came back after 3 us. The
-  averaged records before had hidden it. A bench source that drives only a resistor now
-  puts breakpoints 0.02, 0.05 and 0.1 to 0.6 ns into every rising MCLK ramp. Over the
-  same 150 us at fast the first step was then at most 0.002 ns and every DSTB interval
-  was 4 us, against 11 irregular intervals without it, for 23% more time points.
+  edges found 65 edges in the 64-cycle record at fast, in the clean-clone CI run of
+  commit 71af21e and again with ``signoff sim`` of bench ``modulator``. At 12 of about
+  120 rising MCLK edges ngspice took no cut after the breakpoint at the start of the
+  ramp, and its first step was 0.197 ns. In that one step, with the MCLK source at
+  about 0.37 V, P3 fell to 0.92 V and P4 rose to 0.54 V, and the counter went on from
+  P4 to P1 at the same edge, so P1 came back after 3 us. The averaged records before
+  had hidden it. A bench source that drives only a resistor now puts breakpoints 0.02
+  and 0.05 ns, then every 0.1 ns up to 0.6 ns, into every rising MCLK ramp of the
+  whole-circuit decks. Over the same 150 us at fast the first step was then at most
+  0.002 ns and every DSTB interval was 4 us, against 11 irregular intervals without
+  it, for 23% more time points. The front-end benches do not carry the source yet. With
+  P1 to P4 saved, fe_cm and fe_settle at the three corners and two fe_offset samples at
+  tt kept their sequence (``signoff sim``, 2026-12-20).
 - **The plain demo deck found no kit devices.** With the kit's ``.lib`` line inside
   the included ``benches/typical.spice``, ngspice reported every sky130_fd_pr__nfet_01v8
   as an unknown subcircuit. The ``.lib`` line now sits in each plain deck itself.

@@ -40,8 +40,8 @@ v1 in P3 and integrates it with DAC2 in P4, when DOUT is updated.
 
 Every figure below is from the schematic, simulated as transistors with the kit's
 models, junction areas and estimated wire loads, by `bash .ci/run` (which ends in
-`signoff run signoff/catrac.toml`) on a clean clone of commit 03a7f1f, on this machine
-on 2026-12-20. None comes from an extracted layout or from the model, because neither
+`signoff run signoff/catrac.toml`) on a clean clone of commit 06bfc04, on this machine
+on 2026-12-20, in 3041 s. None comes from an extracted layout or from the model, because neither
 exists yet. The run ended SIGNOFF OPEN, with every miss on the pending list.
 
 | Row | Limit | Worst figure | Where | Source |
@@ -52,24 +52,28 @@ exists yet. The run ended SIGNOFF OPEN, with every miss on the pending list.
 | Range ratio | 3.98 to 4.02 | 3.9957 | fast, 10 samples a corner | schematic |
 | Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.142% (missed) | slow (0.0008% tt, 0.001% fast) | schematic; the row wants the extracted front end |
 | Power, whole circuit with excitation | at most 1.4 mW | 0.817 mW | tt | schematic |
-| Function, 64-cycle record at half scale | at most 10 %FS | 6.10 %FS | slow (0.149 tt, 4.48 fast) | schematic |
-| Function at 0.9 of the specified full scale | at most 10 %FS | 11.68 %FS (missed) | slow (10.38 fast) | schematic |
-| Function, two 256-cycle records | at most 2 %FS | 0.238 %FS (0.053 at +0.9 FS in +-0.5 pF, 0.238 at -0.9 FS in +-2 pF) | tt | schematic |
+| Function, 64 bits at half scale | at most 10 %FS | 9.57 %FS | fast (0.197 tt, 6.13 slow) | schematic |
+| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 14.78 %FS (missed) | slow (10.34 fast) | schematic |
+| Function, two records of 256 bits | at most 2 %FS | 0.245 %FS (0.043 at +0.9 FS in +-0.5 pF, 0.245 at -0.9 FS in +-2 pF) | tt | schematic |
 | Front-end loop phase margin | at least 60 deg | 69.3 deg | slow | schematic |
 | int2 loop phase margin | at least 60 deg | 74.6 deg | tt | schematic |
-| Bias start-up | at most 20 us | 0.50 us | slow | schematic |
+| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast) | schematic |
 | Logic bench failures | 0 | 0 | RTL and mapped netlist | Icarus |
 | Summing-node common-mode step | within +-5 mV | -0.13 mV | slow (0.004 tt, 0.11 fast) | schematic |
 | Smallest phase gap | at least 2 ns | 2.51 ns | fast (3.43 tt, 5.78 slow) | schematic |
 | Largest phase gap at fast | at most 5 ns | 2.91 ns | fast | schematic |
+| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt | bench model |
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
 The records at 0.9 of the specified full scale miss at the slow and fast corners because
 full scale is 2 Cdac1, a MIM capacitor, while the sensor is not. At the fast corner full
 scale is 11% small, so a 0.45 pF input lies above it. A common gain trim on the DAC
 units is planned. The half-scale records meet their row at every corner, but at fast
-the MIM error alone reads the input about 6 %FS high, and a 64-cycle mean resolves only
-about 3 %FS a bit.
+the MIM error alone reads the input about 6 %FS high, and 64 bits resolve only about
+3 %FS a bit, so 9.57 %FS there is one bit from the limit. Each record counts its bits at
+the rising edges of DSTB. Earlier runs averaged DOUT over a window and read 4.48 %FS at
+fast, from records in which the phase counter skipped P4 at some edges (see the design
+failures notes).
 
 ## Simulation cost
 
@@ -97,11 +101,12 @@ bench then moves by up to 26 fF (12 fF with bypass), and trtol=40 already moves 
 own setting has converged: trtol=7, and reltol=3e-5, move the offset samples by at most
 0.05 fF.
 
-The clean-clone run of `.ci/run` above took 55 minutes (3326 s) on 8 cores, against 83
-for the first circuit. Its longest part is the bench `agreement`, whose two 256-cycle
-records took about 47 minutes beside the other benches. This is still over the 30
-minutes aimed at, and on a machine four times slower the records would not end within
-CI's time. The miss is on the pending list.
+The clean-clone run of `.ci/run` above took 51 minutes (3041 s) on 8 cores, against 83
+for the first circuit and 55 for commit 03a7f1f. Its longest part is the bench
+`agreement`, which starts about 8 minutes in and whose two records of 256 bits then
+take 42 minutes beside the other benches. This is still over the 30 minutes aimed
+at, and on a machine four times slower the records would not end within CI's time. The
+miss is on the pending list.
 
 ## Using it
 
