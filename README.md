@@ -77,7 +77,7 @@ failures notes).
 
 ## Simulation cost
 
-The whole circuit is about 600 MOSFETs, 359 of them in kit cells (the logic and the two
+The whole circuit is 672 MOSFETs, 361 of them in kit cells (the logic and the two
 buffers of its gap delay). Its records run at reltol=1e-4 and trtol=20 with device
 bypass. Timed side by side on this machine over eight cycles after reset (`make
 cycle-time`, 2026-12-20), it took 11.0 s a cycle and 5799 time points, against 17.7 s a cycle
@@ -106,7 +106,8 @@ for the first circuit and 55 for commit 03a7f1f. Its longest part is the bench
 `agreement`, which starts about 8 minutes in and whose two records of 256 bits then
 take 42 minutes beside the other benches. This is still over the 30 minutes aimed
 at, and on a machine four times slower the records would not end within CI's time. The
-miss is on the pending list.
+miss is on the pending list. A second clean-clone run, of commit 3ead3c3, which changed
+only documents and the pending reasons, took 46 minutes (2784 s) with the same figures.
 
 ## Using it
 
