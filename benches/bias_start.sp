@@ -13,11 +13,9 @@ vforced forced_vdd 0 {vdd}
 vcm_src cm_src 0 0.9
 rcm cm_src vcm 2
 
-* BIAS FROM A ZERO STATE
-xbias ib1 ib2 ib3 vdd 0 bias
-vsense1 ib1 ota1_ib 0
-vsense2 ib2 ota2_ib 0
-vsense3 ib3 icmfb_ib 0
+* REAL LOADS
+* the bias inputs of OTA1, OTA2 and the ICMFB, with their other pins held at VCM
+.subckt bias_loads ota1_ib ota2_ib icmfb_ib vdd vcm
 xota1 vcm vcm ota1_p ota1_n ota1_ref ota1_ref ota1_ib vdd 0 ota scale=1
 xota2 vcm vcm ota2_p ota2_n ota2_ref ota2_ref ota2_ib vdd 0 ota scale=0.25
 xicmfb vcm vcm icm vcm 0 icmfb_ib vdd 0 icmfb
@@ -26,20 +24,21 @@ rota1_n ota1_n vcm 100k
 rota2_p ota2_p vcm 100k
 rota2_n ota2_n vcm 100k
 ricm icm vcm 100k
+.ends bias_loads
+
+* BIAS FROM A ZERO STATE
+xbias ib1 ib2 ib3 vdd 0 bias
+vsense1 ib1 ota1_ib 0
+vsense2 ib2 ota2_ib 0
+vsense3 ib3 icmfb_ib 0
+xloads ota1_ib ota2_ib icmfb_ib vdd vcm bias_loads
 
 * FORCED COPY
 xforced forced1 forced2 forced3 forced_vdd 0 bias
 vforced1 forced1 f_ota1_ib 0
 vforced2 forced2 f_ota2_ib 0
 vforced3 forced3 f_icmfb_ib 0
-xf_ota1 vcm vcm f_ota1_p f_ota1_n f_ota1_ref f_ota1_ref f_ota1_ib forced_vdd 0 ota scale=1
-xf_ota2 vcm vcm f_ota2_p f_ota2_n f_ota2_ref f_ota2_ref f_ota2_ib forced_vdd 0 ota scale=0.25
-xf_icmfb vcm vcm f_icm vcm 0 f_icmfb_ib forced_vdd 0 icmfb
-rf_ota1_p f_ota1_p vcm 100k
-rf_ota1_n f_ota1_n vcm 100k
-rf_ota2_p f_ota2_p vcm 100k
-rf_ota2_n f_ota2_n vcm 100k
-rf_icm f_icm vcm 100k
+xf_loads f_ota1_ib f_ota2_ib f_icmfb_ib forced_vdd vcm bias_loads
 .nodeset v(xforced.nb)=0.6 v(xforced.vy)=0.5 v(xforced.pb)={vdd-1} v(xforced.pc)={vdd-0.9}
 
 .control
