@@ -6,7 +6,7 @@ SHELL := /bin/bash
 export TMPDIR := /tmp
 export ROOT := $(CURDIR)
 
-.PHONY: all demo setup logic logic-update cycle-time test unit-tests signoff clean
+.PHONY: all demo setup logic logic-update cycle-time trim-sweep test unit-tests signoff clean
 all: demo
 
 # SET-UP
@@ -46,6 +46,15 @@ demo: setup logic
 # SIMULATION COST
 cycle-time: setup logic
 	tclsh tools/cycle_time.tcl
+
+# TRIM SWEEP
+# DAC1's charge per step and range ratio at every trim code, typical corner.
+trim-sweep: setup
+	@mkdir -p build/trim
+	set -o pipefail; ngspice -b benches/trim_sweep.sp < /dev/null 2>&1 | tee build/trim/run.log
+	@grep -E '^[0-9]+ [-0-9.e]+ [-0-9.e]+ [-0-9.e]+$$' build/trim/run.log > build/trim/ratio.txt || true
+	@test $$(wc -l < build/trim/ratio.txt) -eq 16 || { echo "trim-sweep: ngspice gave no ratio for every code, see build/trim/run.log"; exit 1; }
+	@echo "code, charge per step narrow and wide (pC), ratio: build/trim/ratio.txt"
 
 # TESTS AND SIGN-OFF
 test: setup logic unit-tests signoff

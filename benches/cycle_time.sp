@@ -4,7 +4,7 @@ CATRAC whole circuit for eight conversion cycles, to time the simulator
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/benches/typical.spice
 .param vdd=1.8
-.param accel=0.2428 range_code=0 t_release=2.2u powered=1
+.param accel=0.2428 range_code=0 trim_code=7 t_release=2.2u powered=1
 .include $ROOT/benches/whole_circuit.spice
 
 .control

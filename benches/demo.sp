@@ -4,7 +4,8 @@ CATRAC short conversion at the typical corner
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $ROOT/benches/typical.spice
 .param vdd=1.8
-.param accel=0.2428 range_code=0 t_release=8.25u powered=0
+* trim code 7 is the one that the trim search picks at tt (bench trim_search)
+.param accel=0.2428 range_code=0 trim_code=7 t_release=8.25u powered=0
 .include $ROOT/benches/whole_circuit.spice
 
 .control

@@ -4,6 +4,9 @@
 * each P1 rise: it alternates between d_low and d_high every cycle, starting high.
 * Benches hold reset for about 20 MCLK periods, so that the CMFBs, which refresh at
 * every MCLK edge in reset, have left their operating-point charge behind.
+* The front-end benches run DAC1 at a fixed trim code near the middle of its range
+* rather than the code that a search would pick at the corner.
+.param trim_code=7
 .include $ROOT/benches/surroundings.spice
 .include $ROOT/cells/frontend.spice
 .include $ROOT/cells/int2.spice
@@ -18,7 +21,7 @@ xlogic mclk_pin mclk_late rst_pin range0_pin range1_pin d p1 p1e p2 p3 p3e p4 pe
 + dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb vdd_pin 0 catrac_logic
 xbias ib1 ib2 ib3 vdd_pin 0 bias
 xfrontend inp_pin inn_pin v1p v1n excb p1 p1e wide clr cr1 cs1 dac1_h dac1_l dac1w_h dac1w_l
-+ vcm_pin vrefp_pin vrefn_pin ib1 ib3 vdd_pin 0 frontend
++ trim0_pin trim1_pin trim2_pin trim3_pin vcm_pin vrefp_pin vrefn_pin ib1 ib3 vdd_pin 0 frontend
 xint2 v1p v1n v2p v2n p3 p3e p4 clr cr2 cs2 dac2_h dac2_l vcm_pin vrefp_pin vrefn_pin ib2 vdd_pin 0 int2
 xcomparator v2n v2p p1 decision decision_b vdd_pin 0 comparator
 xexc pexc exc_pin excb vrefp_pin vrefn_pin vdd_pin 0 exc_driver

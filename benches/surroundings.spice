@@ -1,7 +1,8 @@
 * Bench surroundings: supplies and references with their source impedance, clock and
 * control pins with real edges, the sensor and the pin loads. A deck that includes this
-* sets accel (g), range_code (0 narrow, 3 wide), t_release, and powered (0: supplies and
-* references ramp up from zero in 5 us, 1: they are up at the operating point).
+* sets accel (g), range_code (0 narrow, 3 wide), trim_code (0 to 15), t_release, and
+* powered (0: supplies and references ramp up from zero in 5 us, 1: they are up at the
+* operating point).
 
 .include $ROOT/benches/sensor.spice
 
@@ -30,6 +31,14 @@ vrange1 range1_src 0 {vdd*floor(range_code/2)}
 rrange1 range1_src range1_pin 1k
 vrange0 range0_src 0 {vdd*(range_code-2*floor(range_code/2))}
 rrange0 range0_src range0_pin 1k
+vtrim3 trim3_src 0 {vdd*floor(trim_code/8)}
+rtrim3 trim3_src trim3_pin 1k
+vtrim2 trim2_src 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+rtrim2 trim2_src trim2_pin 1k
+vtrim1 trim1_src 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+rtrim1 trim1_src trim1_pin 1k
+vtrim0 trim0_src 0 {vdd*(trim_code-2*floor(trim_code/2))}
+rtrim0 trim0_src trim0_pin 1k
 cpin_mclk mclk_pin 0 2p
 cpin_rst rst_pin 0 2p
 

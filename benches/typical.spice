@@ -6,6 +6,7 @@
 .include $ROOT/cells/catrac_logic.spice
 .include $ROOT/cells/cmfb.spice
 .include $ROOT/cells/comparator.spice
+.include $ROOT/cells/dac1_unit.spice
 .include $ROOT/cells/dac1.spice
 .include $ROOT/cells/dac2.spice
 .include $ROOT/cells/dac_unit.spice

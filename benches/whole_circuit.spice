@@ -5,7 +5,7 @@
 .include $ROOT/cells/catrac.spice
 
 xcatrac vdd_pin 0 inp_pin inn_pin exc_pin vrefp_pin vrefn_pin vcm_pin mclk_pin rst_pin
-+ range1_pin range0_pin dout_pin dstb_pin catrac
++ range1_pin range0_pin trim3_pin trim2_pin trim1_pin trim0_pin dout_pin dstb_pin catrac
 cpin_dout dout_pin 0 2p
 cpin_dstb dstb_pin 0 2p
 

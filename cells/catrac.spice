@@ -1,6 +1,6 @@
 * CATRAC top level: second-order one-bit delta-sigma capacitance readout.
 
-.subckt catrac vdd vss inp inn exc vrefp vrefn vcm mclk rst_n range1 range0 dout dstb
+.subckt catrac vdd vss inp inn exc vrefp vrefn vcm mclk rst_n range1 range0 trim3 trim2 trim1 trim0 dout dstb
 
 * LOGIC
 xgap mclk mclk_late vdd vss gap_delay
@@ -12,7 +12,7 @@ xbias ib1 ib2 ib3 vdd vss bias
 
 * SIGNAL PATH
 xfrontend inp inn v1p v1n excb p1 p1e wide clr cr1 cs1 dac1_h dac1_l dac1w_h dac1w_l
-+ vcm vrefp vrefn ib1 ib3 vdd vss frontend
++ trim0 trim1 trim2 trim3 vcm vrefp vrefn ib1 ib3 vdd vss frontend
 xint2 v1p v1n v2p v2n p3 p3e p4 clr cr2 cs2 dac2_h dac2_l vcm vrefp vrefn ib2 vdd vss int2
 * d = 1 when v2 is negative, which the DACs answer with a positive step
 xcomparator v2n v2p p1 d d_b vdd vss comparator

@@ -2,7 +2,7 @@
 * Side P: INP -> Ch -> OTA inn, Cint1 from INP to outp. Side N mirrors it.
 
 .subckt frontend inp inn outp outn excb p1 p1e wide clr cr1 cs1 dac1_h dac1_l dac1w_h dac1w_l
-+ vcm vrefp vrefn ib1 ib3 vdd vss
++ trim0 trim1 trim2 trim3 vcm vrefp vrefn ib1 ib3 vdd vss
 
 * CONTROL COMPLEMENTS
 * P1 is buffered here for the autozero switches, which keeps their gates off the
@@ -26,7 +26,7 @@ xcicm_n inn icm sky130_fd_pr__cap_mim_m3_1 w=66.93 l=66.93
 cbp_icm icm vss 360f
 
 * FEEDBACK DAC
-xdac inp inn dac1_h dac1_l dac1w_h dac1w_l vrefp vrefn vdd vss dac1
+xdac inp inn dac1_h dac1_l dac1w_h dac1w_l trim0 trim1 trim2 trim3 vrefp vrefn vcm vdd vss dac1
 
 * SIDE P
 * small reset switch: under 2 fC of injection, its noise is frozen on Ch and cancels

@@ -44,7 +44,11 @@ xsink icm ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 p
 * dividers, so Cx joins Cc in P1 only and both loops cross near 1.1 to 1.4 MHz.
 xcc first icm sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 xcx_switch first p1 cx vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcx cx icm sky130_fd_pr__cap_mim_m3_1 w=54.77 l=54.77
+* Cx 6 pF as four units of 27.3 um, within the largest MIM drawn
+xcx1 cx icm sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xcx2 cx icm sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xcx3 cx icm sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xcx4 cx icm sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
 
 * ESTIMATED WIRE LOADS
 * MIM bottom plates (2% of each capacitor) until layout exists

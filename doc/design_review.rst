@@ -151,3 +151,25 @@ transistor-level runs added are at the end.
        is 0.27, above a fourth. The design failures notes (Simulation) give each
        setting's cost and charge error.
      - CI's own run time, on the pending list as ``ci_time``.
+   * - P4.3
+     - A 2% trim step is 5 fF on a 0.25 pF unit, under the smallest MIM drawn, and the
+       fast corner needs about +12%.
+     - medium
+     - Every DAC1 unit is a 211 fF base capacitor and four trim bits of 12 fF units
+       (1, 1, 2 and 4), set by TRIM[3:0] and common to both ranges. Bit 0 swings from
+       VCM, half the reference swing, for a 2.4% step at tt. The kit's corners move
+       these small units by +15% and -13%, so the range is -15.5% to +20% at tt.
+     - Row ``trim_code`` (bench ``trim_search``) at every corner; rows ``function``,
+       ``function_fullscale``, ``function_typical`` and ``range_ratio`` run at the
+       searched code, and ``make trim-sweep`` records the ratio at every code.
+   * - P4.4
+     - DAC1 units drawn 5% small would be absorbed by the search, and a 64-cycle mean
+       resolves about 3 %FS a bit, more than the trim residual.
+     - medium
+     - The range is only as wide as the corners need, and the search flags a code at
+       either end. Each whole-circuit record runs the search itself first, and fails
+       on a code at an end. The records print a mean corrected for the change of the
+       first integrator's state beside the raw mean.
+     - Row ``trim_code`` with the planted fault ``dac1_unit_small``, which takes code 15
+       at fast; the corrected means printed by benches ``modulator``, ``fullscale`` and
+       ``agreement``.

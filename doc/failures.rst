@@ -42,6 +42,29 @@ Front end and integrators
   uA when started) settled at once. The bench now compares against a copy forced onto
   its running state and loads both with the real OTA and ICMFB bias inputs.
 
+DAC1 gain trim
+--------------
+
+- **The planned trim range did not cover the MIM corners.** With a base capacitor at
+  0.88 of a unit and 1.85% steps from a 2 um half-swing unit (-12% to +16%, as
+  planned), the search picked code 0 at slow and code 15 at fast, at +1.6% and -0.5%.
+  The kit's cap corners move the perimeter term much more than the area term, so the
+  10 um units moved by +15.6% and -13% and the 2.3 um trim units by +15% and -17%, not
+  by +11.5% and -11%. The base is now 0.845 of a unit and the trim unit 12 fF (2.29 um),
+  for -15.5% to +20% at tt. The search then picks codes 2, 7 and 13 at slow, tt and
+  fast (``signoff sim`` of bench ``trim_search``, 2026-12-20). The range is kept that
+  narrow on purpose, so that units drawn 5% small take code 15 at fast.
+- **The range ratio fell to 3.90 at slow.** Two causes showed in the currents of each
+  side. The plates of an idle trim bit float (their rail and the driver's source sit on
+  VREFN), and the operating point left them at an arbitrary level, so the first step
+  of the bench carried 37 fC more than the others; the DAC benches now swap the DAC once
+  before they measure. And the bit 0 driver, a pfet passing VCM with its well on VDD,
+  hardly conducted at ss and -40 C, so bit 0's charge came as a tail over several
+  microseconds, longer in the wide range than in the narrow one. Its well now sits on
+  rail 0, and rail 0 has a wider gate and a 1.8 pF reservoir. The ratio at slow is
+  3.9979 to 4.0022 over 10 mismatch samples at the searched code 2 (``signoff sim`` of
+  bench ``dac_ratio``, 2026-12-20).
+
 Logic
 -----
 
