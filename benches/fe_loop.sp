@@ -209,20 +209,15 @@ let ti_icmw = (1 - i(v.xicmw.vamm_i))/i(v.xicmw.vamm_i)
 let ti_icmaz = (1 - i(v.xicmaz.vamm_z))/i(v.xicmaz.vamm_z)
 
 * LOOP GAIN, MARGIN AND CROSSOVER
-* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2), phase unwrapped from the lowest frequency.
-* A crossover that is not found leaves -180 degrees, so the bench fails.
-foreach loop az p2n p2w cmaz cmn cmw icmn icmw icmaz
-  let f_{$loop} = 0
-  let phu_{$loop} = -360
-  let t_{$loop} = (ac1.tv_{$loop}*ti_{$loop} - 1)/(ac1.tv_{$loop} + ti_{$loop} + 2)
-  let mag_{$loop} = mag(t_{$loop})
-  let ph_{$loop} = cph(t_{$loop})*180/pi
-  meas ac f_{$loop} when mag_{$loop}=1 fall=last
-  meas ac phu_{$loop} find ph_{$loop} at=f_{$loop}
-  let pm_{$loop} = 180 + phu_{$loop} - 360*floor((180 + phu_{$loop} + 180)/360)
-  let ugf_{$loop} = f_{$loop}/1e6
+* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2), in the shared margin lines
+set loops = ( az p2n p2w cmaz cmn cmw icmn icmw icmaz )
+foreach loop $loops
+  let tv_{$loop} = ac1.tv_{$loop}
 end
+.endc
+.include $ROOT/benches/loop_margin.spice
 
+.control
 * RESULTS
 let pm_p2_narrow = pm_p2n
 let pm_p2_wide = pm_p2w
@@ -252,22 +247,7 @@ let pm_icm_az = pm_icmaz
 let ugf_icm_narrow_mhz = ugf_icmn
 let ugf_icm_wide_mhz = ugf_icmw
 let ugf_icm_az_mhz = ugf_icmaz
-let pm_deg = pm_az
-if pm_p2n < pm_deg
-  let pm_deg = pm_p2n
-end
-if pm_p2w < pm_deg
-  let pm_deg = pm_p2w
-end
-if pm_cm < pm_deg
-  let pm_deg = pm_cm
-end
-if pm_icm < pm_deg
-  let pm_deg = pm_icm
-end
-if pm_icmaz < pm_deg
-  let pm_deg = pm_icmaz
-end
+let pm_deg = loop_pm_worst
 print pm_az pm_p2_narrow pm_p2_wide pm_cm pm_cm_az pm_cm_narrow pm_cm_wide pm_icm pm_icm_narrow pm_icm_wide pm_icm_az
 print ugf_az_mhz ugf_p2_narrow_mhz ugf_p2_wide_mhz ugf_cm_az_mhz ugf_cm_narrow_mhz ugf_cm_wide_mhz ugf_icm_narrow_mhz ugf_icm_wide_mhz ugf_icm_az_mhz
 print pm_deg

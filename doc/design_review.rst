@@ -173,3 +173,14 @@ transistor-level runs added are at the end.
      - Row ``trim_code`` with the planted fault ``dac1_unit_small``, which takes code 15
        at fast; the corrected means printed by benches ``modulator``, ``fullscale`` and
        ``agreement``.
+   * - R3.8 (margins)
+     - The loop benches wrapped the margin into -180 to 180 degrees, so a loop whose
+       phase had passed -400 degrees at crossover read 140 degrees.
+     - medium
+     - The loop benches share ``benches/loop_margin.spice``, which unwraps the phase
+       from the lowest frequency, starts it between -270 and 90 degrees, and never wraps
+       the margin again.
+     - ``tests/loop_margin.test`` runs those lines in ngspice on loops written in closed
+       form: two poles (51.90 degrees), five poles past -360 degrees (-224.4), the worst
+       of two loops in both orders, and a loop with no crossover (-180) or of the wrong
+       sign (-89.9).

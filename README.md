@@ -123,6 +123,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make test` | Runs the Tcl tests and the logic build, then `signoff run signoff/catrac.toml`, whole. |
 | `make cycle-time` | Times the whole circuit over eight cycles at typical, from ngspice's own transient time. |
 | `make logic-update` | Copies the logic netlist built from `rtl/` over `cells/catrac_logic.spice`. |
+| `make trim-sweep` | Runs DAC1 alone at typical at every trim code and writes its charge per step in each range and their ratio to `build/trim/ratio.txt`. |
 
 Both `make` and `make test` install numpy and matplotlib with pip if they are missing.
 `.ci/run` installs the Debian packages it needs and then runs `make test`.
@@ -138,6 +139,7 @@ Both `make` and `make test` install numpy and matplotlib with pip if they are mi
 | MCLK | in | 1 MHz master clock |
 | RST_N | in | asynchronous reset, active low; holds P1 and clears the integrators |
 | RANGE1, RANGE0 | in | 00 selects +-0.5 pF, 11 selects +-2 pF; 01 and 10 are reserved and select +-2 pF |
+| TRIM3 to TRIM0 | in | static DAC1 gain trim common to both ranges, about -15.5% (0000) to +20% (1111) at typical in steps of about 2.4% |
 | DOUT | out | bitstream, 1 when C1 - C2 is above the mid-point |
 | DSTB | out | DOUT is valid at its rising edge |
 
