@@ -1,7 +1,6 @@
 * Cells and options for the decks that ngspice runs on its own at the typical corner
 * (make and make cycle-time), after their own .lib line for the kit's models, which
 * ngspice does not take from an included file. Sign-off benches get signoff's header.
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/bias.spice
 .include $ROOT/cells/catrac_logic.spice
 .include $ROOT/cells/cmfb.spice

@@ -184,3 +184,14 @@ transistor-level runs added are at the end.
        form: two poles (51.90 degrees), five poles past -360 degrees (-224.4), the worst
        of two loops in both orders, and a loop with no crossover (-180) or of the wrong
        sign (-89.9).
+   * - R3.12
+     - The kit's cell netlists carry no junction areas, so the logic's edges and the
+       phase gaps were simulated without junction capacitance.
+     - low
+     - An estimate: ``tools/netlist_to_spice.tcl`` appends a copy of every kit cell that
+       the logic and the gap delay use, each device with a drain and a source of its
+       width by 0.29 um (a diffusion shared by two devices counts twice), and the logic
+       instantiates those copies. The cells are not extracted from the kit's layouts.
+     - Rows ``phase_gap`` and ``phase_gap_fast`` (bench ``phasegen_gap``): 2.54 to 2.93 ns
+       at fast, 3.47 ns at tt and 5.87 ns at slow with the junctions (``signoff sim``,
+       2026-12-20), against 2.51, 3.43 and 5.78 ns without.

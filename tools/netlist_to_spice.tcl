@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tools/netlist_to_spice.tcl MAPPED.v OUTPUT.spice
 # Turns the flat Yosys netlist of catrac_logic into one SPICE subcircuit of
-# sky130_fd_sc_hd instances, pins in the order of the kit's own subcircuits.
+# sky130_fd_sc_hd instances, pins in the order of the kit's own subcircuits, and
+# appends a copy of every kit cell it uses with junction areas added.
 
 set ports {mclk mclk_late rst_n range_sel0 range_sel1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
     dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb}
@@ -13,11 +14,18 @@ if {[llength $argv] != 2} { fail "usage: netlist_to_spice.tcl MAPPED.v OUTPUT.sp
 lassign $argv source target
 set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
-# KIT PIN ORDER
+# KIT PIN ORDER AND BODIES
 set fd [open $kit]
+set current ""
 while {[gets $fd line] >= 0} {
     if {[regexp {^\.subckt\s+(sky130_fd_sc_hd__\S+)\s+(.*)$} $line -> cell pins]} {
         set pin_order($cell) [string trim $pins]
+        set cell_body($cell) {}
+        set current $cell
+    } elseif {[regexp {^\.ends} $line]} {
+        set current ""
+    } elseif {$current ne "" && [string trim $line] ne ""} {
+        lappend cell_body($current) $line
     }
 }
 close $fd
@@ -96,9 +104,33 @@ foreach instance $instances {
             lappend nodes "unconnected_${name}_$pin"
         }
     }
-    lappend lines "X$name [join $nodes] $cell"
+    lappend lines "X$name [join $nodes] junction_$cell"
+    set used($cell) 1
 }
 lappend lines ".ends catrac_logic"
+
+# KIT CELLS WITH JUNCTIONS
+# The kit's cell netlists carry no junction areas. Each device gets a drain and a
+# source of its width by 0.29 um, as a contacted diffusion between two gates, so a
+# diffusion shared by two devices is counted twice. The gap delay's two buffers are
+# always written, since cells/gap_delay.spice uses them.
+set used(sky130_fd_sc_hd__buf_1) 1
+set used(sky130_fd_sc_hd__buf_2) 1
+foreach cell [lsort [array names used]] {
+    lappend lines "" ".subckt junction_$cell $pin_order($cell)"
+    foreach line $cell_body($cell) {
+        if {[regexp {^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S+)\s+w=(\S+)u\s+l=(\S+)u\s*$} $line -> device width length]} {
+            set w [expr {$width * 1e-6}]
+            set l [expr {$length * 1e-6}]
+            set area [format %.4g [expr {0.29 * $w}]]
+            set perimeter [format %.4g [expr {2 * ($w + 0.29)}]]
+            lappend lines "$device w=[format %.4g $w] l=[format %.4g $l] ad=$area as=$area pd=$perimeter ps=$perimeter"
+        } else {
+            fail "unexpected line in kit cell $cell: $line"
+        }
+    }
+    lappend lines ".ends junction_$cell"
+}
 
 set fd [open $target w]
 puts $fd [join $lines \n]
