@@ -1,5 +1,6 @@
 DAC1 charge per step in the wide range over the narrow range, at the searched trim code
 .include $ROOT/cells/switch.spice
+.include $ROOT/cells/catrac_logic.spice
 .include $ROOT/cells/dac1_unit.spice
 .include $ROOT/cells/dac1.spice
 .param vdd=1.8

@@ -20,8 +20,8 @@ rhold_n hold_n sn 10
 * CONTROLS
 * Narrow steps at 0.5 us and 1.5 us, wide steps at 2.5 us and 3.5 us on the
 * same instance, with a 5 ns gap between l and h. Units 2 to 4 follow h and l
-* once wide rises at 2 us, as the logic gives them (hw = h or not wide, lw = l or
-* not wide); no window spans that edge. A first swap at 0.1 us drives every trim
+* once wide rises at 2 us, through the two NAND gates that the logic uses for them;
+* no window spans that edge. A first swap at 0.1 us drives every trim
 * plate once, because the operating point leaves the plates of an idle trim bit floating.
 vl l_src 0 pwl(0 {vdd} 100n {vdd} 103n 0 308n 0 311n {vdd} 500n {vdd} 503n 0 1508n 0 1511n {vdd} 2500n {vdd} 2503n 0 3508n 0 3511n {vdd})
 vh h_src 0 pwl(0 0 108n 0 111n {vdd} 300n {vdd} 303n 0 508n 0 511n {vdd} 1500n {vdd} 1503n 0 2508n 0 2511n {vdd} 3500n {vdd} 3503n 0)
@@ -29,10 +29,9 @@ vwide wide_src 0 pwl(0 0 2000n 0 2003n {vdd})
 rl l_src l 100
 rh h_src h 100
 rwide wide_src wide 100
-bhw hw_src 0 v={max(v(h), vdd - v(wide))}
-blw lw_src 0 v={max(v(l), vdd - v(wide))}
-rhw hw_src hw 100
-rlw lw_src lw 100
+* the logic's own gates for the wide-range pair, as its netlist has them
+xgate_hw wide l vss vss vdd vdd hw junction_sky130_fd_sc_hd__nand2_1
+xgate_lw wide h vss vss vdd vdd lw junction_sky130_fd_sc_hd__nand2_1
 
 * TRIM
 .param trim_code=0
