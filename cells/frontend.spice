@@ -15,6 +15,37 @@ xinv_clr clr clr_b vdd vss inverter wn=0.5
 
 * OTA1 AND ITS CMFB
 xota g_p g_n outp outn cmc cmref ib1 vdd vss ota scale=1
+
+* OTA1 LOAD IN P1
+* About 20 pF per side on the outputs in P1 only, eleven 30 um units, to narrow the
+* autozero loop's noise bandwidth. Its driver follows p1_drive, so the load leaves
+* after the autozero has sampled.
+xinv_load p1_drive load_off vdd vss inverter wn=4
+xbuf_load load_off load_on vdd vss inverter wn=4
+xswitch_load_p outp load_p load_on load_off vdd vss tgate wn=60
+xswitch_load_n outn load_n load_on load_off vdd vss tgate wn=60
+xload_p1 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p2 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p3 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p4 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p5 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p6 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p7 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p8 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p9 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p10 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p11 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n1 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n2 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n3 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n4 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n5 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n6 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n7 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n8 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n9 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n10 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n11 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcmfb outp outn cmc cmref vcm cr1 cs1 vdd vss cmfb
 
 * INPUT COMMON-MODE LOOP

@@ -27,8 +27,8 @@ xrep_sink rep_sink cmref vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 ad=1.16 as=1.16
 
 * INPUT PAIR
 * wide pair near weak inversion keeps gm above 1 mS and the tail out of deep triode at 0.8 V
-xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8 w={64*scale} l=0.5 ad={18.56*scale} as={18.56*scale} pd={2*(64*scale+0.29)} ps={2*(64*scale+0.29)}
-xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8 w={64*scale} l=0.5 ad={18.56*scale} as={18.56*scale} pd={2*(64*scale+0.29)} ps={2*(64*scale+0.29)}
+xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8 w={128*scale} l=1 ad={37.12*scale} as={37.12*scale} pd={2*(128*scale+0.29)} ps={2*(128*scale+0.29)}
+xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8 w={128*scale} l=1 ad={37.12*scale} as={37.12*scale} pd={2*(128*scale+0.29)} ps={2*(128*scale+0.29)}
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w={112*scale} l=1 ad={32.48*scale} as={32.48*scale} pd={2*(112*scale+0.29)} ps={2*(112*scale+0.29)}
 
 * FOLDED BRANCHES
