@@ -59,9 +59,9 @@ rdc2ref xfe2.xicmfb.ref vcm_pin 1e12 noisy=0
 rdc2cx xfe2.xicmfb.cx xfe2.xicmfb.first 1e12 noisy=0
 cload_ib2b ib2b 0 10f
 rload_ib2b ib2b 0 60k
-* Cint1 voltage, side p minus side n; the isolation switch is taken at the output
-* pins, which is exact well below its 10 MHz corner with Cint1
-bcint2 cint2 0 v = v(s2p) - v(v1p_b) - v(s2n) + v(v1n_b)
+* Cint1 voltage, side p minus side n, on its own plates: across the output pins it
+* would add the isolation switch's own noise voltage, which puts no charge on Cint1
+bcint2 cint2 0 v = v(s2p) - v(xfe2.int_p) - v(s2n) + v(xfe2.int_n)
 icharge_out v1n_b v1p_b dc 0 ac 0
 icharge_in s2n s2p dc 0 ac 0
 
@@ -143,23 +143,30 @@ let node_ratio = {$gate1}.onoise.m.xfe1.xota.xin_p.msky130_fd_pr__nfet_01v8.id[2
 let c_node = c_sum*node_ratio
 
 * INTEGRALS
-* Trapezoids on the shared grid. Flicker and the other sources are correlated between
-* the autozero sample and the end of integration, so their sampled difference has the
-* spectrum s1 + s2 - 2 sqrt(s1 s2) cos(2 pi f T), which is 4 sin^2(pi f T) s where the
-* two networks agree. The cosine is dropped above 2/T, where its mean is zero, since
-* the grid no longer resolves it.
+* Trapezoids on the shared grid. OTA1 flicker is correlated between the autozero
+* sample and the end of integration, so its sampled difference has the spectrum
+* s1 + s2 - 2 sqrt(s1 s2) cos(2 pi f T), which is 4 sin^2(pi f T) s where the two
+* networks agree. The cosine is dropped above 2/T, where its mean is zero, since the
+* grid no longer resolves it.
+* The other sources are taken once at the autozero sample and once at the end of
+* integration. The P2 network only counts what builds up within T of the sample, so
+* its spectrum is weighted by 4 sin^2(pi f T) where that is below one: leakage noise
+* of the off switches charges the floating gate and range nodes, and the static
+* network would otherwise integrate it from 10 Hz.
 let points = length(frequency)
 let last = points - 1
 let before = points - 2
 let width = frequency[1,$&last] - frequency[0,$&before]
 let coherent = cos(2*pi*frequency*cds_interval) * (frequency lt 2/cds_interval)
+let build_up = 4*sin(pi*frequency*cds_interval)^2
+let build_up = build_up - (build_up - 1)*(build_up gt 1)
 let flicker_gate = {$gate1}.ota_flicker + {$gate2}.ota_flicker - 2*sqrt({$gate1}.ota_flicker*{$gate2}.ota_flicker)*coherent
 let other_charge1 = c_node^2*{$hold1}.other
-let other_charge2 = c_int^2*{$cint2}.other
-let other_charge = other_charge1 + other_charge2 - 2*sqrt(other_charge1*other_charge2)*coherent
+let other_charge2 = c_int^2*{$cint2}.other*build_up
+let other_charge = other_charge1 + other_charge2
 let az_white_gate = {$gate1}.ota_white
 let p2_white_gate = {$gate2}.ota_white
-foreach term flicker_gate other_charge az_white_gate p2_white_gate
+foreach term flicker_gate other_charge other_charge1 other_charge2 az_white_gate p2_white_gate
   let trapezoid = width*({$term}[0,$&before] + {$term}[1,$&last])/2
   let variance_{$term} = mean(trapezoid)*length(trapezoid)
 end
@@ -170,13 +177,14 @@ let az_white_af = to_af*c_sum*sqrt(variance_az_white_gate)
 let p2_white_af = to_af*c_sum*sqrt(variance_p2_white_gate)
 let flicker_af = to_af*c_sum*sqrt(variance_flicker_gate)
 let rest_af = to_af*sqrt(variance_other_charge)
+* the two phases of the rest apart
+let rest_p1_af = to_af*sqrt(variance_other_charge1)
+let rest_p2_af = to_af*sqrt(variance_other_charge2)
 
 * IN-BAND DENSITY
-* The sampled terms are flat. OTA1 flicker also keeps its own in-band spectrum after
-* CDS (the finite loop gain leaves about 0.15% of it), which is added before the
-* highest value in 10 Hz to 1.5 kHz is taken. The other sources are not: the static
-* P2 network holds the ICMFB's autozero nodes on 1 TOhm, so their low-frequency part
-* reaches Cint1 without the ICMFB's own CDS. rest_af counts it in full instead.
+* The sampled terms are flat. OTA1 flicker also keeps a small in-band spectrum after
+* CDS, where the finite loop gain makes the two networks differ by about 0.15%; it is
+* added before the highest value in 10 Hz to 1.5 kHz is taken.
 let floor_af2 = az_white_af^2 + p2_white_af^2 + flicker_af^2 + rest_af^2
 let direct_af2 = (1e18*c_sum/vs)^2*flicker_gate
 let in_band = (frequency ge 10) * (frequency le 1.5e3)
@@ -193,6 +201,8 @@ if noise_valid
   echo "p2_white_af = $&p2_white_af"
   echo "flicker_af = $&flicker_af"
   echo "rest_af = $&rest_af"
+  echo "rest_p1_af = $&rest_p1_af"
+  echo "rest_p2_af = $&rest_p2_af"
   echo "asd_af = $&asd_af"
 else
   echo "fe_noise: a term is missing, no density"

@@ -19,9 +19,9 @@ xbias_nc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 p
 * A sixteenth of one branch: the source current less half the tail current flows in a
 * cascoded sink replica, so cmref is the cmc level that balances the real branches.
 * The sink replica is W=4 L=7 rather than W=1 L=2 to stay clear of the narrow-width shift.
-xrep_src rep_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
+xrep_src rep_fold vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
 xrep_pcas cmref vbpc rep_fold vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrep_tail cmref ib vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xrep_tail cmref ib vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=1 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 xrep_ncas cmref vbnc rep_sink vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_sink rep_sink cmref vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -29,12 +29,12 @@ xrep_sink rep_sink cmref vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 ad=1.16 as=1.16
 * wide pair near weak inversion keeps gm above 1 mS and the tail out of deep triode at 0.8 V
 xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8 w={128*scale} l=1 ad={37.12*scale} as={37.12*scale} pd={2*(128*scale+0.29)} ps={2*(128*scale+0.29)}
 xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8 w={128*scale} l=1 ad={37.12*scale} as={37.12*scale} pd={2*(128*scale+0.29)} ps={2*(128*scale+0.29)}
-xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w={112*scale} l=1 ad={32.48*scale} as={32.48*scale} pd={2*(112*scale+0.29)} ps={2*(112*scale+0.29)}
+xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w={136*scale} l=1 ad={39.44*scale} as={39.44*scale} pd={2*(136*scale+0.29)} ps={2*(136*scale+0.29)}
 
 * FOLDED BRANCHES
 * sources carry 110 uA at scale 1, leaving about 40 uA in each cascode branch
-xsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={88*scale} l=1 ad={25.52*scale} as={25.52*scale} pd={2*(88*scale+0.29)} ps={2*(88*scale+0.29)}
-xsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={88*scale} l=1 ad={25.52*scale} as={25.52*scale} pd={2*(88*scale+0.29)} ps={2*(88*scale+0.29)}
+xsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={100*scale} l=1 ad={29*scale} as={29*scale} pd={2*(100*scale+0.29)} ps={2*(100*scale+0.29)}
+xsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={100*scale} l=1 ad={29*scale} as={29*scale} pd={2*(100*scale+0.29)} ps={2*(100*scale+0.29)}
 xpcas_p outp vbpc fold_p vdd sky130_fd_pr__pfet_01v8 w={48*scale} l=1 ad={13.92*scale} as={13.92*scale} pd={2*(48*scale+0.29)} ps={2*(48*scale+0.29)}
 xpcas_n outn vbpc fold_n vdd sky130_fd_pr__pfet_01v8 w={48*scale} l=1 ad={13.92*scale} as={13.92*scale} pd={2*(48*scale+0.29)} ps={2*(48*scale+0.29)}
 xncas_p outp vbnc sink_p vss sky130_fd_pr__nfet_01v8 w={16*scale} l=1 ad={4.64*scale} as={4.64*scale} pd={2*(16*scale+0.29)} ps={2*(16*scale+0.29)}
