@@ -26,13 +26,15 @@ xrep_ncas cmref vbnc rep_sink vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.2
 xrep_sink rep_sink cmref vss vss sky130_fd_pr__nfet_01v8 w=4 l=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* wide pair near weak inversion keeps gm above 1 mS and the tail out of deep triode at 0.8 V
+* wide pair near weak inversion keeps gm above 1 mS and the tail out of deep triode at 0.8 V;
+* 128/1 for flicker after CDS (256/1 slowed P2 settling at the slow corner)
+* tail 170 uA at scale 1: the extra 30 uA buys back the P2 speed that the pair's gate area costs
 xin_p fold_n inp tail vss sky130_fd_pr__nfet_01v8 w={128*scale} l=1 ad={37.12*scale} as={37.12*scale} pd={2*(128*scale+0.29)} ps={2*(128*scale+0.29)}
 xin_n fold_p inn tail vss sky130_fd_pr__nfet_01v8 w={128*scale} l=1 ad={37.12*scale} as={37.12*scale} pd={2*(128*scale+0.29)} ps={2*(128*scale+0.29)}
 xtail tail ib vss vss sky130_fd_pr__nfet_01v8 w={136*scale} l=1 ad={39.44*scale} as={39.44*scale} pd={2*(136*scale+0.29)} ps={2*(136*scale+0.29)}
 
 * FOLDED BRANCHES
-* sources carry 110 uA at scale 1, leaving about 40 uA in each cascode branch
+* sources carry 125 uA at scale 1, leaving about 40 uA in each cascode branch
 xsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w={100*scale} l=1 ad={29*scale} as={29*scale} pd={2*(100*scale+0.29)} ps={2*(100*scale+0.29)}
 xsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w={100*scale} l=1 ad={29*scale} as={29*scale} pd={2*(100*scale+0.29)} ps={2*(100*scale+0.29)}
 xpcas_p outp vbpc fold_p vdd sky130_fd_pr__pfet_01v8 w={48*scale} l=1 ad={13.92*scale} as={13.92*scale} pd={2*(48*scale+0.29)} ps={2*(48*scale+0.29)}
