@@ -96,8 +96,10 @@ set cint2 = $curplot
 * SPLIT BY SOURCE
 * White and flicker are separated by generator: ngspice reports each MOSFET's 1/f
 * generator apart from its thermal and gate ones, so OTA1 flicker is the sum of its
-* devices' 1overf spectra and OTA1 white noise is the rest of their spectra. The
-* sensor's damping resistor is the bench's mechanics, not the front end, and is left out.
+* devices' 1overf spectra and OTA1 white noise is the rest of their spectra. All the
+* other devices (switches, ICMFB, CMFB, DAC1, bias, EXC drivers, references) make the
+* rest. The sensor's damping resistor is the bench's mechanics, not the front end, and
+* is left out.
 * every device of the OTA cell
 set ota_devices = ( xin_p.msky130_fd_pr__nfet_01v8 xin_n.msky130_fd_pr__nfet_01v8 xtail.msky130_fd_pr__nfet_01v8 xsrc_p.msky130_fd_pr__pfet_01v8 )
 set ota_devices = ( $ota_devices xsrc_n.msky130_fd_pr__pfet_01v8 xpcas_p.msky130_fd_pr__pfet_01v8 xpcas_n.msky130_fd_pr__pfet_01v8 xncas_p.msky130_fd_pr__nfet_01v8 )

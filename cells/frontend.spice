@@ -15,6 +15,7 @@ xinv_clr clr clr_b vdd vss inverter wn=0.5
 
 * OTA1 AND ITS CMFB
 xota g_p g_n outp outn cmc cmref ib1 vdd vss ota scale=1
+xcmfb outp outn cmc cmref vcm cr1 cs1 vdd vss cmfb
 
 * OTA1 LOAD IN P1
 * About 20 pF per side on the outputs in P1 only, eleven 30 um units, to narrow the
@@ -46,7 +47,6 @@ xload_n8 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n9 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n10 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n11 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcmfb outp outn cmc cmref vcm cr1 cs1 vdd vss cmfb
 
 * INPUT COMMON-MODE LOOP
 xicmfb inp inn icm vcm p1 ib3 vdd vss icmfb

@@ -151,3 +151,35 @@ transistor-level runs added are at the end.
        is 0.27, above a fourth. The design failures notes (Simulation) give each
        setting's cost and charge error.
      - CI's own run time, on the pending list as ``ci_time``.
+   * - R3.1
+     - The noise bench converted the noise of the summing nodes with a nominal 58 pF.
+       Once the reset opens, a summing node floats on Ch and follows the OTA1 gate by
+       about a third, while P2 moves C_sum times the gate change onto Cint1, so the
+       autozero term read a third of its size; flicker was counted without the CDS
+       transfer.
+     - high
+     - The estimate reads OTA1 at the gate. C_sum is measured in the deck at each corner
+       as the charge that the P2 network moves onto Cint1 per volt at the gate, flicker
+       is weighted by the CDS transfer over the 3 us from the autozero sample to the
+       isolation of Cint1, and each term is printed. The networks' operating point was
+       also wrong (OTA1's outputs at 0.60 and 0.19 V) and is now held on VCM.
+     - ``tests/noise_charge.test``: 1 mV at the gate of an ideal front end at the
+       autozero sample puts 57.995 fC on Cint1 in a transient, and the bench's
+       conversion gives 58.00 fC; a deck with one gate unnamed must print no figure.
+       Rows ``noise``, ``noise_typical`` and ``noise_budget`` (bench ``fe_noise``) at
+       every corner.
+   * - P4.1
+     - The noise target covered only the autozero white term. At 105 C the flicker after
+       CDS and the P2 term were each large enough to miss 6 aF/rtHz on their own.
+     - high
+     - A four-term budget at 105 C (autozero 3.0, P2 2.0, flicker 2.5, rest 1.0 aF/rtHz,
+       4.5 in quadrature), with C_sum counted without Cint1. OTA1's input pair is 128/1
+       (four times the area) with 170 uA of tail, and its outputs carry 20 pF each in P1
+       only. ``signoff sim`` of bench ``fe_noise``, 2026-12-20: 4.59 (tt), 4.13 (slow)
+       and 5.30 aF/rtHz (fast); at fast the terms are 3.33, 2.31, 2.41 and 1.79, and
+       the rest is mostly the autozero switch's kT/C, which the P1 load lets through.
+       The budget of 4.5 is not met at fast; the design failures notes (Noise) give the
+       attempts.
+     - Row ``noise`` at every corner on the schematic, with each term printed; the
+       stretch row ``noise_budget`` (4.8) prints the margin against the budget. The
+       extracted front end does not exist yet.
