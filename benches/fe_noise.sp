@@ -35,7 +35,7 @@ rdc1p s1p vcm_pin 1e12 noisy=0
 rdc1n s1n vcm_pin 1e12 noisy=0
 * The CMFB holds cmc as charge. A servo through 1 GH sets the level that puts the
 * output common mode on VCM and leaves the noise analysis alone.
-bcm1 cm1 0 v = max(0, min(1.2, v(xfe1.cmref) + (v(v1p_a) + v(v1n_a))/2 - 0.9))
+bcm1 cm1 0 v = max(0, min(1.2, v(xfe1.cmref) + 100*((v(v1p_a) + v(v1n_a))/2 - 0.9)))
 lcm1 cm1 xfe1.cmc 1g
 cload_ib2a ib2a 0 10f
 rload_ib2a ib2a 0 60k
@@ -50,9 +50,12 @@ xfe2 s2p s2n v1p_b v1n_b excb2 low low low low low low low high high high
 + vcm_pin vrefp_pin vrefn_pin ib1b ib3b vdd_pin 0 frontend
 rdc2p s2p vcm_pin 1e12 noisy=0
 rdc2n s2n vcm_pin 1e12 noisy=0
-rdc2gp xfe2.g_p v1n_b 1e12 noisy=0
-rdc2gn xfe2.g_n v1p_b 1e12 noisy=0
-bcm2 cm2 0 v = max(0, min(1.2, v(xfe2.cmref) + (v(v1p_b) + v(v1n_b))/2 - 0.9))
+* The gates hold their autozero level as charge on Ch. Chokes tie them to the outputs
+* at DC only: through 1 TOhm the gate leakage at 105 C dropped 10 mV, which moved
+* OTA1's operating point away from the P1 network's.
+lgp xfe2.g_p v1n_b 1e12
+lgn xfe2.g_n v1p_b 1e12
+bcm2 cm2 0 v = max(0, min(1.2, v(xfe2.cmref) + 100*((v(v1p_b) + v(v1n_b))/2 - 0.9)))
 lcm2 cm2 xfe2.cmc 1g
 rdc2sense xfe2.xicmfb.sense xfe2.icm 1e12 noisy=0
 rdc2ref xfe2.xicmfb.ref vcm_pin 1e12 noisy=0

@@ -18,7 +18,7 @@ xota g_p g_n outp outn cmc cmref ib1 vdd vss ota scale=1
 xcmfb outp outn cmc cmref vcm cr1 cs1 vdd vss cmfb
 
 * OTA1 LOAD IN P1
-* About 20 pF per side on the outputs in P1 only, eleven 30 um units, to narrow the
+* About 36 pF per side on the outputs in P1 only, 22 units of 30 um, to narrow the
 * autozero loop's noise bandwidth. Its driver follows p1_drive, so the load leaves
 * after the autozero has sampled.
 xinv_load p1_drive load_off vdd vss inverter wn=4
@@ -36,6 +36,17 @@ xload_p8 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_p9 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_p10 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_p11 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p12 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p13 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p14 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p15 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p16 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p17 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p18 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p19 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p20 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p21 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_p22 load_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n1 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n2 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n3 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -47,6 +58,17 @@ xload_n8 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n9 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n10 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xload_n11 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n12 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n13 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n14 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n15 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n16 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n17 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n18 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n19 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n20 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n21 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xload_n22 load_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * INPUT COMMON-MODE LOOP
 xicmfb inp inn icm vcm p1 ib3 vdd vss icmfb

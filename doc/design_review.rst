@@ -174,11 +174,11 @@ transistor-level runs added are at the end.
      - high
      - A four-term budget at 105 C (autozero 3.0, P2 2.0, flicker 2.5, rest 1.0 aF/rtHz,
        4.5 in quadrature), with C_sum counted without Cint1. OTA1's input pair is 128/1
-       (four times the area) with 170 uA of tail, and its outputs carry 20 pF each in P1
-       only. ``signoff sim`` of bench ``fe_noise``, 2026-12-20: 4.59 (tt), 4.13 (slow)
-       and 5.30 aF/rtHz (fast); at fast the terms are 3.33, 2.31, 2.41 and 1.79, and
-       the rest is mostly the autozero switch's kT/C, which the P1 load lets through.
-       The budget of 4.5 is not met at fast; the design failures notes (Noise) give the
+       (four times the area) with 170 uA of tail, and its outputs carry 36 pF each in P1
+       only. ``signoff sim`` of bench ``fe_noise``, 2026-12-20: 4.35 (tt), 4.04 (slow)
+       and 4.77 aF/rtHz (fast); at fast the terms are 2.76, 2.34, 2.36 and 2.03, and the
+       rest is mostly the autozero switch's kT/C, which the P1 load lets through. The
+       budget of 4.5 is not met at fast; the design failures notes (Noise) give the
        attempts.
      - Row ``noise`` at every corner on the schematic, with each term printed; the
        stretch row ``noise_budget`` (4.8) prints the margin against the budget. The

@@ -51,7 +51,7 @@ Noise
   about a third, while P2 returns the gate to its autozero value and moves C_sum times
   the gate change onto Cint1. The bench now reads OTA1 at the gate and measures C_sum
   at each corner from two AC current injections on its P2 network (62.66 pF at tt,
-  66.18 pF at slow and 59.23 pF at fast with the final OTA). Flicker is weighted by
+  66.19 pF at slow and 59.22 pF at fast with the final OTA). Flicker is weighted by
   the CDS transfer over the 3 us from the autozero sample to the isolation of Cint1,
   and each term is printed. ``tests/noise_charge.test`` runs the bench's conversion
   on an ideal front end: 1 mV at the gate at the autozero sample puts 57.995 fC on
@@ -61,6 +61,12 @@ Noise
   0.60 V in P1 and 0.19 V in P2, the tail at 19 mV and each input device at 20 uA
   instead of 70 uA. A servo through 1 GH now puts the output common mode on VCM, as
   in the loop bench.
+- **The P2 gates sat 10 mV off at 105 C.** Their DC level came through 1 TOhm from the
+  outputs, and the gate leakage of the larger input pair dropped 10 mV across it. The
+  two networks then ran OTA1 at different points (input gm 1.24 against 1.33 mS), and
+  their flicker spectra differed by 3%, which CDS does not cancel: the in-band term
+  read 1.9 aF/rtHz at 10 Hz. Chokes now set the gates at DC, the two spectra agree to
+  the 0.16% that the finite loop gain leaves, and the in-band term is 0.09 aF/rtHz.
 - **Cint1's charge was read across the output pins.** That adds the isolation
   switch's own noise voltage, which puts no charge on Cint1. The P2 charge is now read
   across Cint1's plates.
@@ -68,9 +74,9 @@ Noise
   range switches charge the floating gate and range nodes of the static P2 network,
   which read 1.5 aF/rtHz of the rest. Only what builds up within the CDS interval
   counts, so the P2 part of the rest is weighted by 4 sin^2(pi f T) where that is
-  below one; it is now 0.13 aF/rtHz.
+  below one; it is now 0.12 aF/rtHz.
 - **The first OTA1 missed 6 aF/rtHz.** With the corrected estimate the first circuit
-  reads 6.26 (tt), 6.00 (slow) and 6.91 aF/rtHz (fast), with 4.3 to 4.6 aF/rtHz of
+  reads 6.26 (tt), 6.00 (slow) and 6.68 aF/rtHz (fast), with 4.3 to 4.6 aF/rtHz of
   flicker after CDS against the budget of 2.5. The attempts, each a ``signoff sim``
   of bench ``fe_noise`` at fast and of bench ``fe_settle`` at slow, 2026-12-20, with
   the final bench (settling at slow was 0.141% before):
@@ -78,40 +84,29 @@ Noise
   ===============================================  ====  ====  =======  ====  =====  ========
   OTA1 and load                                    AZ    P2    Flicker  Rest  Total  Settling
   ===============================================  ====  ====  =======  ====  =====  ========
-  first circuit (pair 64/0.5, tail 140 uA)         4.50  2.26  4.28     0.71  6.91   0.141%
-  first OTA, 20 pF load in P1                      3.22  2.25  4.06     1.77  6.21   0.141%
-  pair 128/1, 20 pF load                           3.36  2.33  2.44     1.79  5.43   0.153%
-  pair 256/1, 20 pF load                           3.29  2.27  1.98     1.82  5.19   0.173%
-  pair 256/1, sinks 16/4, 20 pF load               3.14  2.18  1.76     1.82  4.81   0.452%
-  pair 256/1, tail 170 uA, 20 pF load              3.25  2.24  1.93     1.83  5.04   0.145%
-  pair 128/1, tail 170 uA, 20 pF load (kept)       3.33  2.31  2.41     1.79  5.30   0.131%
-  same, 29 pF load                                 3.03  2.31  2.37     1.93  5.15   --
-  same, 36 pF load                                 2.76  2.31  2.33     2.03  5.02   --
-  same, 20 pF load through a 15/30 um switch       3.41  2.32  2.41     1.75  5.35   --
+  first circuit (pair 64/0.5, tail 140 uA)         4.50  2.30  4.30     0.71  6.68   0.141%
+  first OTA, 20 pF load in P1                      3.22  2.28  4.08     1.77  5.95   0.141%
+  pair 128/1, 20 pF load                           3.36  2.36  2.47     1.79  5.11   0.153%
+  pair 256/1, 20 pF load                           3.29  2.29  2.01     1.82  4.84   0.173%
+  pair 256/1, sinks 16/4, 20 pF load               3.14  2.19  1.78     1.82  4.60   0.452%
+  pair 256/1, tail 170 uA, 20 pF load              3.25  2.27  1.95     1.83  4.78   0.145%
+  pair 128/1, tail 170 uA, 20 pF load              3.33  2.34  2.43     1.79  5.07   0.131%
+  same, 20 pF load through a 15/30 um switch       3.41  2.35  2.43     1.75  5.12   --
+  same, 29 pF load                                 3.03  2.34  2.40     1.93  4.91   --
+  same, 36 pF load (kept)                          2.76  2.34  2.36     2.03  4.77   see below
   ===============================================  ====  ====  =======  ====  =====  ========
 
   A larger input pair cuts flicker but its gate area slows P2, which the settling row
   at slow already misses; 20% more tail current buys that back for 128/1, not for
-  256/1. Longer sinks lower
-  the noise factor, but at slow they triple the settling error and at fast the gain at
-  +-0.5 V falls to 69.5 dB, so they were not kept. The P1 load narrows the autozero
-  loop's noise bandwidth, but it also makes the output stiff above the loop's
-  crossover, so more of the autozero switch's kT/C reaches the gate; that switch is
-  most of the rest (1.79 of it at fast). Beyond 20 pF the total falls slowly for
-  much more capacitor area. The kept design reads 4.59 (tt), 4.13 (slow) and
-  5.30 aF/rtHz (fast), which meets 6 at every corner but misses the plan's budget of
-  4.5 at fast and the typical stretch limit of 3.
-
-  The kept design was checked with ``signoff sim`` on 2026-12-20. Front-end settling
-  is 0.131% at slow (0.141% before), 0.00093% at tt and 0.0015% at fast (0.00084% and
-  0.0010% before). ``fe_loop`` reads 73.4, 69.4 and 75.7 degrees at tt, slow and fast,
-  as before, with the autozero and P2 loops at 79 to 89 degrees; ``int2_loop`` at slow
-  reads 70.7 degrees (74.9 before). ``benches/ota_gain.sp``, which no row lists, was
-  run through a scratch configuration, also with its targets moved to +-0.35 V: OTA1
-  takes 285, 276 and 292 uA at tt, slow and fast, and its gain over +-0.35 V is at
-  least 77.3 dB (73.7 dB over +-0.5 V at fast, 71.7 dB before); OTA2 takes 108 uA at
-  tt (101 before). The summing-node common-mode step at slow is
-  -0.10 mV (-0.13 mV before).
+  256/1. Longer sinks lower the noise factor, but at slow they triple the settling
+  error and at fast the gain at +-0.5 V falls to 69.5 dB, so they were not kept. The
+  P1 load narrows the autozero loop's noise bandwidth, but it also makes the output
+  stiff above the loop's crossover, so more of the autozero switch's kT/C reaches the
+  gate; that switch is most of the rest (2.03 of it at fast with 36 pF). The load
+  does not move the settling at slow (0.1410% with the first OTA). The kept design
+  reads 4.35 (tt), 4.04 (slow) and 4.77 aF/rtHz (fast): it meets 6 at every corner
+  and the stretch row's 4.8, but not the plan's budget of 4.5 at fast, nor the
+  typical stretch limit of 3. The load costs 44 MIM units of 30 um.
 
 Logic
 -----
