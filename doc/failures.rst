@@ -108,6 +108,18 @@ Noise
   and the stretch row's 4.8, but not the plan's budget of 4.5 at fast, nor the
   typical stretch limit of 3. The load costs 44 MIM units of 30 um.
 
+  The kept design was checked with ``signoff sim`` on 2026-12-20. Front-end settling
+  is 0.129% at slow (0.141% before), 0.00088% at tt and 0.0015% at fast (0.00084% and
+  0.0010% before). ``fe_loop`` reads 73.4, 69.4 and 75.7 degrees at tt, slow and fast,
+  as before, with the autozero and P2 loops at 79 to 89 degrees; its own copy of the
+  front end has no P1 load, which would only add to the autozero loop's margin.
+  ``int2_loop`` at slow reads 70.7 degrees (74.9 before). ``benches/ota_gain.sp``,
+  which no row lists, was run through a scratch configuration, also with its targets
+  moved to +-0.35 V: OTA1 takes 285, 276 and 292 uA at tt, slow and fast, and its gain
+  over +-0.35 V is at least 77.3 dB (73.7 dB over +-0.5 V at fast, 71.7 dB before);
+  OTA2 takes 108 uA at tt (101 before). The summing-node common-mode step at slow is
+  -0.09 mV (-0.13 mV before).
+
 Logic
 -----
 
