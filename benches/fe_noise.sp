@@ -22,6 +22,7 @@ vcm_src cm_src 0 0.9
 rcm cm_src vcm_pin 2
 vhigh high 0 {vdd}
 vlow low 0 0
+* DAC1 at trim code 7 (0111), the code that the search picks at tt, in both networks
 
 * P1 NETWORK
 * Noiseless 1 TOhm resistors give the floating nodes their DC level.
@@ -30,7 +31,7 @@ xsensor1 exc1 s1p s1n acc dcap1 0 sensor
 xbias1 ib1a ib2a ib3a vdd_pin 0 bias
 xexc1 high exc1 excb1 vrefp_pin vrefn_pin vdd_pin 0 exc_driver
 xfe1 s1p s1n v1p_a v1n_a excb1 high low low low low high high low high high
-+ vcm_pin vrefp_pin vrefn_pin ib1a ib3a vdd_pin 0 frontend
++ high high high low vcm_pin vrefp_pin vrefn_pin ib1a ib3a vdd_pin 0 frontend
 rdc1p s1p vcm_pin 1e12 noisy=0
 rdc1n s1n vcm_pin 1e12 noisy=0
 * The CMFB holds cmc as charge. A servo through 1 GH sets the level that puts the
@@ -47,7 +48,7 @@ xsensor2 exc2 s2p s2n acc dcap2 0 sensor
 xbias2 ib1b ib2b ib3b vdd_pin 0 bias
 xexc2 low exc2 excb2 vrefp_pin vrefn_pin vdd_pin 0 exc_driver
 xfe2 s2p s2n v1p_b v1n_b excb2 low low low low low low low high high high
-+ vcm_pin vrefp_pin vrefn_pin ib1b ib3b vdd_pin 0 frontend
++ high high high low vcm_pin vrefp_pin vrefn_pin ib1b ib3b vdd_pin 0 frontend
 rdc2p s2p vcm_pin 1e12 noisy=0
 rdc2n s2n vcm_pin 1e12 noisy=0
 * The gates hold their autozero level as charge on Ch. Chokes tie them to the outputs
