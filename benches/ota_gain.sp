@@ -1,5 +1,6 @@
 OTA1 and OTA2 open-loop gain against output swing, gm and supply current
 .include $ROOT/cells/ota.spice
+.include $ROOT/cells/bias.spice
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
@@ -12,9 +13,11 @@ rcm vcm_s vcm 100
 * The common-mode servo stands in for the switched-capacitor CMFB at DC.
 .subckt gain_cell vdd vcm ac_in params: scale=1 target=0 load=5p incm=0
 vsup vdd_cell vdd 0
-iref vdd_cell ib 10u
-rref vdd_cell ib 10meg
-cref ib 0 0.2p
+* the bias block's OTA1 output feeds the OTA; its other outputs see a bias input each
+xbias ib ib_other ib_icm vdd_bias 0 bias
+vsup_bias vdd_bias vdd 0
+xload_other ib_other ib_other 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_icm ib_icm ib_icm 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xota inp inn outp outn cmc cmref ib vdd_cell 0 ota scale={scale}
 cload_p outp 0 {load}
 cload_n outn 0 {load}
@@ -38,8 +41,9 @@ xg2_hi vdd vcm ac_in gain_cell scale=0.25 target=0.5 load=2p
 
 * GM
 * outputs held at VCM by zero-volt sources that read the output current
-igm vdd ib_g 10u
-rgm vdd ib_g 10meg
+xbias_g ib_g ib_g2 ib_g3 vdd 0 bias
+xload_g2 ib_g2 ib_g2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_g3 ib_g3 ib_g3 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgm inp_g inn_g out_gp out_gn cmref_g cmref_g ib_g vdd 0 ota scale=1
 vout_p out_gp vcm 0
 vout_n out_gn vcm 0
@@ -50,9 +54,9 @@ vgm ac_gm 0 dc 0 ac 1
 .control
 set num_threads=1
 op
-* supply current includes the 10 uA reference
-let ota1_current_ua = (-i(v.xg1_mid.vsup) + 10u)*1e6
-let ota2_current_ua = (-i(v.xg2_hi.vsup) + 10u)*1e6
+* supply current of the OTA alone; the bias block has its own source
+let ota1_current_ua = -i(v.xg1_mid.vsup)*1e6
+let ota2_current_ua = -i(v.xg2_hi.vsup)*1e6
 let ota1_cmref_error_mv = (v(xg1_mid.cmref) - v(xg1_mid.cmc))*1e3
 let ota2_cmref_error_mv = (v(xg2_hi.cmref) - v(xg2_hi.cmc))*1e3
 print ota1_current_ua ota2_current_ua ota1_cmref_error_mv ota2_cmref_error_mv

@@ -227,3 +227,14 @@ transistor-level runs added are at the end.
      - Row ``noise`` at every corner on the schematic, with each term printed; the
        stretch row ``noise_budget`` (4.8) prints the margin against the budget. The
        extracted front end does not exist yet.
+   * - R3.11
+     - At fast the PMOS cascodes kept 36 mV at +-0.5 V differential and the gain there
+       was 71.7 dB against 70; at slow the tail kept 4 mV at VCM - 0.1 V.
+     - low
+     - The OTA1 input pair and sources were resized for noise (see R3.1), and a bench
+       now holds the OTA's gain to the plan's budget with the real bias block.
+     - Rows ``ota1_gain`` (at least 70 dB at -0.5, 0 and +0.5 V differential output,
+       every corner), ``ota1_gain_input_cm`` (at slow, input common mode VCM +-0.1 V),
+       ``ota1_gm`` and ``ota2_gain`` (bench ``ota_gain``). At fast OTA1 has 70.07 dB,
+       only just (``signoff sim``, 2026-12-20). DC gain does not depend on the range's
+       load, so one bench covers both ranges.
