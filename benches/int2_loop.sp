@@ -2,6 +2,10 @@ Second-integrator loop stability: OTA2 differential and CMFB2 loops while integr
 .include $ROOT/cells/switch.spice
 .include $ROOT/cells/ota.spice
 .include $ROOT/cells/cmfb.spice
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/icmfb.spice
+.include $ROOT/cells/dac_unit.spice
+.include $ROOT/cells/dac2.spice
 
 .param vdd=1.8
 vsupply vdd 0 {vdd}
@@ -18,13 +22,21 @@ vidrive idrive 0 dc 0 ac 0
 
 vcm_s vcm_i 0 0.9
 rcm vcm_i vcm 50
-vdac_s dac_i 0 1.65
-rdac dac_i dacref 100
+vrefp_s refp_i 0 1.65
+rrefp refp_i vrefp 2
+vrefn_s refn_i 0 0.15
+rrefn refn_i vrefn 2
 vv1_s v1_i 0 0.9
 rv1 v1_i v1 1k
-iib2 vdd ib2 10u
-rib2 vdd ib2 10meg
-cib2 ib2 0 0.2p
+
+* BIAS
+* the real bias block, its other outputs loaded by the bias inputs of OTA1 and the ICMFB
+xbias ib1 ib2 ib3 vdd 0 bias
+xota1 vcm vcm ota1_p ota1_n ota1_ref ota1_ref ib1 vdd 0 ota scale=1
+xicmfb vcm vcm icm vcm 0 ib3 vdd 0 icmfb
+rota1_p ota1_p vcm 100k
+rota1_n ota1_n vcm 100k
+ricm icm vcm 100k
 
 vp4 p4 0 {(1-hold)*vdd}
 vp4b p4_b 0 {hold*vdd}
@@ -44,15 +56,22 @@ ccomp_n outn 0 20f
 cw_outp outp 0 20f
 cw_outn outn 0 20f
 
+* FEEDBACK DAC
+* as in P4 with d = 0: side P on VREFP, side N on VREFN
+xdac right_p right_n on off vrefp vrefn vdd 0 dac2
+
 * SIDE P
-xsample_p v1 left_p off on vdd 0 tgate wn=2
-xpark_p left_p vcm p4 p4_b vdd 0 tgate wn=2
-xcs_p right_p left_p sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xdac_p right_p dacref sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
-xreset_p right_p vcm off on vdd 0 tgate wn=1
-xshare_p right_p sum_p p4 p4_b vdd 0 tgate wn=2
-xcint_p sum_p outp sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xclear_p sum_p outp off on vdd 0 tgate wn=1
+xsample_p v1 left_p off on vdd 0 tgate wn=24
+xpark_p left_p vcm p4 p4_b vdd 0 tgate wn=24
+xcs_p1 right_p left_p sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcs_p2 right_p left_p sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xreset_p right_p vcm off on vdd 0 tgate wn=24
+xshare_p right_p sum_p p4 p4_b vdd 0 tgate wn=24
+xcint_p1 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcint_p2 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcint_p3 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcint_p4 sum_p outp sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xclear_p sum_p outp off on vdd 0 tgate wn=12
 lsum_p sum_p outp 1g
 lright_p right_p right_x_p 1g
 rright_p right_x_p vcm {1e15 - hold*(1e15 - 1)}
@@ -62,14 +81,17 @@ cbp_cint_p outp 0 80f
 cw_sum_p sum_p 0 20f
 
 * SIDE N
-xsample_n v1 left_n off on vdd 0 tgate wn=2
-xpark_n left_n vcm p4 p4_b vdd 0 tgate wn=2
-xcs_n right_n left_n sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-xdac_n right_n dacref sky130_fd_pr__cap_mim_m3_1 w=6.44 l=6.44
-xreset_n right_n vcm off on vdd 0 tgate wn=1
-xshare_n right_n sum_n p4 p4_b vdd 0 tgate wn=2
-xcint_n sum_n outn sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
-xclear_n sum_n outn off on vdd 0 tgate wn=1
+xsample_n v1 left_n off on vdd 0 tgate wn=24
+xpark_n left_n vcm p4 p4_b vdd 0 tgate wn=24
+xcs_n1 right_n left_n sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcs_n2 right_n left_n sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xreset_n right_n vcm off on vdd 0 tgate wn=24
+xshare_n right_n sum_n p4 p4_b vdd 0 tgate wn=24
+xcint_n1 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcint_n2 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcint_n3 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xcint_n4 sum_n outn sky130_fd_pr__cap_mim_m3_1 w=22.02 l=22.02
+xclear_n sum_n outn off on vdd 0 tgate wn=12
 lsum_n sum_n outn 1g
 lright_n right_n right_x_n 1g
 rright_n right_x_n vcm {1e15 - hold*(1e15 - 1)}
@@ -102,6 +124,10 @@ xcmhold vdd vdrive idrive int2_half hold=1 refresh=1 pc=1
 .nodeset v(xhold.outp)=0.9 v(xhold.outn)=0.9 v(xhold.cmc_a)=0.75
 .nodeset v(xcmint.outp)=0.9 v(xcmint.outn)=0.9 v(xcmint.cmc_a)=0.75
 .nodeset v(xcmhold.outp)=0.9 v(xcmhold.outn)=0.9 v(xcmhold.cmc_a)=0.75
+.nodeset v(xint.xbias.nb)=0.6 v(xint.xbias.vy)=0.5 v(xint.xbias.pb)={vdd-1} v(xint.xbias.pc)={vdd-0.9}
+.nodeset v(xhold.xbias.nb)=0.6 v(xhold.xbias.vy)=0.5 v(xhold.xbias.pb)={vdd-1} v(xhold.xbias.pc)={vdd-0.9}
+.nodeset v(xcmint.xbias.nb)=0.6 v(xcmint.xbias.vy)=0.5 v(xcmint.xbias.pb)={vdd-1} v(xcmint.xbias.pc)={vdd-0.9}
+.nodeset v(xcmhold.xbias.nb)=0.6 v(xcmhold.xbias.vy)=0.5 v(xcmhold.xbias.pb)={vdd-1} v(xcmhold.xbias.pc)={vdd-0.9}
 
 .control
 set num_threads=1

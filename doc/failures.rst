@@ -37,6 +37,25 @@ Front end and integrators
   2 to 4 on VCM in the narrow range added 18 pF to each summing node. They now float
   in the narrow range, and the clear on a range change sets them again.
 
+- **int2 did not settle at the slow corner.** Its sample, park and share gates were
+  2/4 um and its reset and clear gates 1/2 um, 133 and 359 kOhm at ss, 1.7 V and
+  -40 C, where both devices pass 0.9 V near threshold. Cs2 took 0.120 V of a 0.200 V
+  v1 in the half of P3 before its right plate opens, and c2 read 0.310. The int2_gain
+  bench on that circuit stopped at the start of the third P4 at slow with "timestep
+  too small". Every int2 switch is now sized for 2.5 times its slow-corner
+  resistance (sample, reset, park and share 24/48 um, clear 12/24 um), each phase
+  through a local two-inverter driver so that the logic's phase lines stay light.
+- **c2 was 0.5017 by construction.** Cs2 and Cint2 were single 31.47 and 44.57 um
+  squares, beyond the 30 um that the kit's generator draws, and the MIM perimeter
+  term does not scale with the area, so their ratio was not 0.5. Both are now made of
+  the same 1 pF unit (22.02 um), two for Cs2 and four for Cint2, each its own
+  instance with 20 fF of bottom-plate load.
+- **int2's output common mode sat at 0.44 to 0.62 V after a short reset.** The first
+  int2_gain bench released reset after 4 us. CMFB2 starts from the operating point's
+  charge and removes about a sixth of its error at each refresh, so at the fast corner
+  the output common mode was still 0.62 V in the fifth cycle and c2 read 0.4953. The
+  bench now holds reset for 16 MCLK periods, which leaves the common mode at 0.87 to
+  0.90 V.
 - **The start-up row read met for a bias that never started.** Its figure was the time
   to come within 5% of the run's own final current, so a bias stuck at 6.33 uA (10.36
   uA when started) settled at once. The bench now compares against a copy forced onto
