@@ -151,3 +151,48 @@ transistor-level runs added are at the end.
        is 0.27, above a fourth. The design failures notes (Simulation) give each
        setting's cost and charge error.
      - CI's own run time, on the pending list as ``ci_time``.
+   * - R3.2
+     - int2 alone with its real neighbours and v1 = +0.2 V through 200 Ohm gave c2 =
+       0.310 at the slow corner against 0.4998 at tt: Cs2 took 0.120 V of 0.200 V in
+       P3 and the DAC2 step was 44.9 mV. The 2/4 um and 1/2 um transmission gates
+       passing 0.9 V are 133 and 359 kOhm there.
+     - high
+     - Every int2 switch is sized for 2.5 times its slow-corner resistance: sample,
+       reset, park and share 24/48 um, clear 12/24 um, each phase through a local
+       two-inverter driver. c2 reads 0.50058 (tt), 0.50004 (slow) and 0.50015 (fast),
+       with Cs2 holding 200.0 mV of a 200 mV v1 and the clear leaving no measurable
+       v2 (signoff sim of ``int2_gain``, 2026-12-20). With every switch at 1/2.5 of its
+       width, c2 still reads 0.49952 at slow and Cs2 takes 199.94 mV (same bench on a
+       copy of the cell, 2026-12-20).
+     - Row ``int2_gain`` (bench ``int2_gain``: real logic, bias and comparator, a v1
+       step with both polarities of d, then a range-change clear) at every corner.
+   * - P4.5
+     - A small switch's 3-sigma threshold draw makes it 1.4 to 2.7 times slower at the
+       slow corner, so one sized for 1% settling leaves 4 to 18%.
+     - medium
+     - int2's switches are sized for 2.5 times their nominal slow-corner resistance,
+       and the gain row runs ten mismatch samples at slow: c2 reads 0.49999 to 0.50025,
+       with Cs2 holding 200.0 mV of v1 in every sample (signoff sim of ``int2_gain``
+       at slow with 10 samples, 2026-12-20).
+     - Row ``int2_gain_mismatch`` (bench ``int2_gain``, 10 samples at slow).
+   * - R3.9 (int2)
+     - int2_loop biased OTA2 from an ideal 10 uA source, where the real bias gives
+       9.65 to 11.38 uA over the corners, and stood in a lone capacitor for DAC2.
+     - medium
+     - Each loop copy in int2_loop now takes its bias from the real bias block, whose
+       other outputs feed the real bias inputs of OTA1 and the ICMFB, and carries the
+       real DAC2 cell and the new switches and capacitor units. The worst phase margin
+       is 75.9 (tt), 76.3 (slow) and 75.7 degrees (fast) (signoff sim of
+       ``int2_loop``, 2026-12-20). The gain bench drives int2 from the real logic and
+       bias with the comparator as its load.
+     - Row ``stability_integrator2`` (bench ``int2_loop``) at every corner; rows
+       ``int2_gain`` and ``int2_gain_mismatch``.
+   * - R3.13 (int2)
+     - Cs2 was one 31.47 um square and Cint2 one 44.57 um square, beyond the 30 um that
+       the kit's generator draws. With the MIM perimeter term their ratio was also
+       0.5017, not 0.5.
+     - medium
+     - Cs2 is two and Cint2 four separate 1 pF units of 22.02 um, each its own
+       instance with 20 fF of bottom-plate load, so c2 is 0.5 by construction and each
+       unit draws its own mismatch.
+     - Rows ``int2_gain`` and ``int2_gain_mismatch``.

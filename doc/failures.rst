@@ -220,6 +220,13 @@ Simulation
   it, for 23% more time points. The front-end benches do not carry the source yet. With
   P1 to P4 saved, fe_cm and fe_settle at the three corners and two fe_offset samples at
   tt kept their sequence (``signoff sim``, 2026-12-20).
+- **A mismatch sample stalled at an MCLK edge.** With the bench surroundings'
+  breakpoint source in its MCLK ramps, the tenth mismatch sample of ``int2_gain`` at
+  the slow corner made no progress past the start of the ramp at 23.5 us and was
+  stopped after 30 minutes; the same sample without the source passed that edge in
+  the usual time. The int2 gain bench leaves the source out and instead checks that
+  every P4, the p3e edge and the clear come within 20 ns of their places, and prints
+  no figure when one does not.
 - **The plain demo deck found no kit devices.** With the kit's ``.lib`` line inside
   the included ``benches/typical.spice``, ngspice reported every sky130_fd_pr__nfet_01v8
   as an unknown subcircuit. The ``.lib`` line now sits in each plain deck itself.
