@@ -1,12 +1,4 @@
 Second-integrator gain per cycle and DAC2 step at a v1 step, with the real logic, bias and comparator
-* v1 comes from a source through 200 Ohm, the front end's output impedance. Reset is
-* released at 16.25 us and the cycles after it run P1 to P4 from 16.5 + 4k us. Cycle 1
-* warms up with v1 = 0; cycles 2 and 3 take v1 = +0.2 V and cycles 4 and 5 take
-* v1 = 0, each pair with d = 1 then d = 0, so the DAC step cancels from the gain and
-* the input from the DAC step. A range change then clears int2 in the P1 of cycle 6.
-* Reset is held for 16 MCLK periods because CMFB2, which refreshes at every MCLK edge
-* in reset, starts from the operating point's charge: released after 4 us, it left
-* the output common mode at 0.62 V in cycle 5 at the fast corner.
 .param vdd=1.8
 .include $ROOT/cells/int2.spice
 
@@ -25,6 +17,10 @@ rcm cm_src vcm_pin 2
 ccm vcm_pin 0 100n
 
 * CLOCK, RESET AND RANGE
+* Reset is held for 16 MCLK periods because CMFB2, which refreshes at every MCLK edge
+* in reset, starts from the operating point's charge: released after 4 us, it left
+* the output common mode at 0.62 V in cycle 5 at the fast corner. The range change in
+* the last P4 clears int2 in the P1 after it.
 vmclk mclk_src 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 rmclk mclk_src mclk_pin 50
 vrst rst_src 0 pwl(0 0 16.25u 0 16.252u {vdd})
@@ -40,7 +36,11 @@ cpin_rst rst_pin 0 2p
 * The phase sequence is checked below instead.
 
 * DECISION AND INPUT
-* d and v1 move 30 and 100 ns after the P1 rises at 20.5, 24.5, 28.5 and 32.5 us
+* Cycle 1 after reset takes v1 = 0, cycles 2 and 3 v1 = +0.2 V and cycles 4 and 5
+* v1 = 0, each pair with d = 1 then d = 0, so the DAC step cancels from the gain and
+* the input from the DAC step. d and v1 move 30 and 100 ns after the P1 rises at
+* 20.5, 24.5, 28.5 and 32.5 us; v1 comes through 200 Ohm, the front end's output
+* impedance.
 vd d_src 0 pwl(0 0 20.53u 0 20.532u {vdd} 24.53u {vdd} 24.532u 0 28.53u 0 28.532u {vdd}
 + 32.53u {vdd} 32.532u 0)
 rd d_src d 1k
