@@ -152,20 +152,15 @@ let ti_cmint = (1 - i(v.xcmint.vamm_c))/i(v.xcmint.vamm_c)
 let ti_cmhold = (1 - i(v.xcmhold.vamm_c))/i(v.xcmhold.vamm_c)
 
 * LOOP GAIN, MARGIN AND CROSSOVER
-* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2), phase unwrapped from the lowest frequency.
-* A crossover that is not found leaves -180 degrees, so the bench fails.
-foreach loop int hold cmint cmhold
-  let f_{$loop} = 0
-  let phu_{$loop} = -360
-  let t_{$loop} = (ac1.tv_{$loop}*ti_{$loop} - 1)/(ac1.tv_{$loop} + ti_{$loop} + 2)
-  let mag_{$loop} = mag(t_{$loop})
-  let ph_{$loop} = cph(t_{$loop})*180/pi
-  meas ac f_{$loop} when mag_{$loop}=1 fall=last
-  meas ac phu_{$loop} find ph_{$loop} at=f_{$loop}
-  let pm_{$loop} = 180 + phu_{$loop} - 360*floor((180 + phu_{$loop} + 180)/360)
-  let ugf_{$loop} = f_{$loop}/1e6
+* Tian: T = (Tv Ti - 1)/(Tv + Ti + 2), in the shared margin lines
+set loops = ( int hold cmint cmhold )
+foreach loop $loops
+  let tv_{$loop} = ac1.tv_{$loop}
 end
+.endc
+.include $ROOT/benches/loop_margin.spice
 
+.control
 * RESULTS
 let pm_integrate = pm_int
 let pm_hold = pm_hold
@@ -179,13 +174,7 @@ let pm_cm = pm_cmint
 if pm_cmhold < pm_cm
   let pm_cm = pm_cmhold
 end
-let pm_deg = pm_int
-if pm_hold < pm_deg
-  let pm_deg = pm_hold
-end
-if pm_cm < pm_deg
-  let pm_deg = pm_cm
-end
+let pm_deg = loop_pm_worst
 print pm_integrate pm_hold pm_cm pm_cm_integrate pm_cm_hold
 print ugf_integrate_mhz ugf_hold_mhz ugf_cm_integrate_mhz ugf_cm_hold_mhz
 print pm_deg
