@@ -5,13 +5,22 @@
 + vcm vrefp vrefn ib1 ib3 vdd vss
 
 * CONTROL COMPLEMENTS
-* P1 is buffered here for the autozero switches, which keeps their gates off the
-* logic's phase line
-xinv_p1 p1 p1_b vdd vss inverter wn=2
-xbuf_p1 p1_b p1_drive vdd vss inverter wn=8
-xinv_p1e p1e p1e_b vdd vss inverter wn=0.5
-xinv_wide wide wide_b vdd vss inverter wn=0.5
-xinv_clr clr clr_b vdd vss inverter wn=0.5
+* The logic's lines are buffered here, which keeps the wide switches' gates off them.
+* The last P1 stages are strong so that the isolation switches open and close in step
+* with the autozero switches.
+xinv_p1 p1 p1_n vdd vss inverter wn=2
+xbuf_p1 p1_n p1_buf vdd vss inverter wn=8
+xinv_p1_drive p1_buf p1_b vdd vss inverter wn=32
+xbuf_p1_drive p1_b p1_drive vdd vss inverter wn=32
+xinv_p1e p1e p1e_n vdd vss inverter wn=2
+xbuf_p1e p1e_n p1e_drive vdd vss inverter wn=8
+xinv_p1e_drive p1e_drive p1e_b vdd vss inverter wn=8
+xinv_wide wide wide_n vdd vss inverter wn=2
+xbuf_wide wide_n wide_drive vdd vss inverter wn=8
+xinv_wide_drive wide_drive wide_b vdd vss inverter wn=8
+xinv_clr clr clr_n vdd vss inverter wn=2
+xbuf_clr clr_n clr_drive vdd vss inverter wn=8
+xinv_clr_drive clr_drive clr_b vdd vss inverter wn=8
 
 * OTA1 AND ITS CMFB
 xota g_p g_n outp outn cmc cmref ib1 vdd vss ota scale=1
@@ -29,8 +38,10 @@ cbp_icm icm vss 360f
 xdac inp inn dac1_h dac1_l dac1w_h dac1w_l vrefp vrefn vdd vss dac1
 
 * SIDE P
-* small reset switch: under 2 fC of injection, its noise is frozen on Ch and cancels
-xreset_p inp vcm p1e p1e_b vdd vss tgate wn=1
+* reset 300/600 um: about 0.5 kOhm at the slow corner against some 88 pF, so the summing
+* node is back at VCM well within the half of P1 before P1e falls; its charge and noise
+* are frozen on Ch and cancel
+xreset_p inp vcm p1e_drive p1e_b vdd vss tgate wn=60 copies=5
 * Ch 30 pF, five 6 pF units; gate side on the top plate. Matched capacitors are
 * separate units so that each draws its own mismatch.
 xhold_p1 g_n inp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
@@ -48,10 +59,20 @@ xint_p inp int_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_p2 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_p3 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_p4 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
-xrange_p intw_p int_p wide wide_b vdd vss tgate wn=60
-* isolation opens in P1 so Cint1 holds the state while the OTA autozeroes
-xhold_out_p int_p outp p1_b p1_drive vdd vss tgate wn=60
-xclear_p int_p vcm clr clr_b vdd vss tgate wn=2
+* The range and isolation switches carry the common-mode current of Cint1 while the
+* input common-mode loop settles in P2. A tgate with its PMOS on the vdd well is several
+* kOhm at the slow corner near 1 V, where v1's high side sits, and the unequal drops of
+* the two sides then settle v1 at that loop's pace. Their PMOS sit in their own wells,
+* tied to the node nearer the OTA output, and are four times the NMOS width. The range
+* switch only moves on a range change, so its size costs no charge per cycle.
+xrange_p intw_p int_p wide_drive wide_b vdd vss tgate_well wn=60 copies=8
+* Isolation opens in P1 so Cint1 holds the state while the OTA autozeroes. In P1 the
+* held plate sits up to 0.16 V above the output and forward-biases the PMOS drain into
+* its well, which at 105 C moves the held state by about 0.3% of v1 over the phase.
+xhold_out_p int_p outp p1_b p1_drive vdd vss tgate_well wn=60 copies=2
+* The clear has one P1 after a range change to bring about 24 pF to VCM: 60/120 um is
+* about 2.5 kOhm at the slow corner, a time constant of 0.15 us even at 2.5 times that.
+xclear_p int_p vcm clr_drive clr_b vdd vss tgate wn=60
 * Ccomp 18.92 pF, four 4.73 pF units, bottom plate driven by EXCB
 xcomp_p1 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 xcomp_p2 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
@@ -59,7 +80,7 @@ xcomp_p3 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 xcomp_p4 inp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 
 * SIDE N
-xreset_n inn vcm p1e p1e_b vdd vss tgate wn=1
+xreset_n inn vcm p1e_drive p1e_b vdd vss tgate wn=60 copies=5
 xhold_n1 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xhold_n2 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xhold_n3 g_p inn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
@@ -70,9 +91,9 @@ xint_n inn int_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_n2 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_n3 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_n4 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
-xrange_n intw_n int_n wide wide_b vdd vss tgate wn=60
-xhold_out_n int_n outn p1_b p1_drive vdd vss tgate wn=60
-xclear_n int_n vcm clr clr_b vdd vss tgate wn=2
+xrange_n intw_n int_n wide_drive wide_b vdd vss tgate_well wn=60 copies=8
+xhold_out_n int_n outn p1_b p1_drive vdd vss tgate_well wn=60 copies=2
+xclear_n int_n vcm clr_drive clr_b vdd vss tgate wn=60
 xcomp_n1 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 xcomp_n2 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
 xcomp_n3 inn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48
@@ -87,6 +108,11 @@ cbp_int_n int_n vss 120f
 cbp_intw_p intw_p vss 360f
 cbp_intw_n intw_n vss 360f
 cbp_comp excb vss 760f
+* n-wells of the range and isolation PMOS
+cwell_int_p int_p vss 300f
+cwell_int_n int_n vss 300f
+cwell_outp outp vss 80f
+cwell_outn outn vss 80f
 * gate and output routing
 cw_gp g_p vss 50f
 cw_gn g_n vss 50f

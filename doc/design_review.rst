@@ -151,3 +151,43 @@ transistor-level runs added are at the end.
        is 0.27, above a fourth. The design failures notes (Simulation) give each
        setting's cost and charge error.
      - CI's own run time, on the pending list as ``ci_time``.
+   * - R3.3
+     - After the settling bench's step, INP - INN was still -58.8 mV at the end of P1 at
+       the slow corner, because the 1/2 um reset tgate drives about 88 pF (a time
+       constant near 18 us there).
+     - high
+     - The reset is five 60/120 um devices with their own buffer from P1e, about
+       0.5 kOhm at slow, so the summing nodes settle in about 45 ns; its charge is frozen
+       on Ch and cancels. INP - INN is 0.013% (slow), 0.0002% (tt) and 0.0008% (fast)
+       of its P1 excursion when the reset opens (signoff sim of fe_settle, 2026-12-20).
+       At slow the common mode is 0.97 mV above VCM then, from the input common-mode
+       loop returning its drive through the Cicm pair in P1; it is the same on both
+       sides.
+     - Row ``reset_residue`` (bench ``fe_settle``, both polarities) at every corner.
+   * - R3.4
+     - Settling was 0.144% at 0.8 us at the slow corner, still 0.051% with four-fold
+       wider Cint1 switches, and the bench stepped 0.9 FS in one polarity on the first
+       cycle after reset, against a final value that held int2's sampling kick.
+     - high
+     - The slow part was the input common-mode loop: its charge crosses the Cint1 range
+       and isolation switches, whose resistance at slow is 20 times higher on v1's high
+       side than on its low side. Those switches now have their PMOS in their own wells
+       at four times the NMOS width. The bench runs three cycles at full scale with d
+       balancing the input, then steps full scale plus the DAC in each polarity, and
+       takes the final value 5 ns before P2 falls. The isolation switch's tied well
+       leaks the held state at the fast corner; that is open (design failures notes).
+     - Row ``settling`` (bench ``fe_settle``) at every corner: 0.0033% (tt), 0.0060%
+       (slow) and 0.0092% (fast) on the schematic (signoff sim, 2026-12-20). The
+       extracted view is still pending.
+   * - P4.5 (front end)
+     - Small switches sized from the nominal slow-corner resistance have no margin for
+       threshold mismatch.
+     - medium
+     - The front end's reset, range, isolation and clear switches are now 60/120 um
+       devices or copies of them, whose 3 sigma threshold mismatch is about 4 mV (scaled
+       by gate area from about 20 mV at 2/4 um), and the reset and clear settle with
+       the 2.5-fold resistance well inside their time. The
+       range clear was 2/4 um (a time constant of about 3 us for a one-P1 clear) and is
+       now 60/120 um. The autozero switch was sized at 75/150 um before.
+     - Rows ``reset_residue`` and ``settling`` at every corner; no mismatch run of the
+       front-end switches has been made.

@@ -21,9 +21,8 @@ Front end and integrators
   -12 mV step at tt. The switch is an NMOS with a half-size dummy, and the VCM
   reference is sampled through an identical switch so that the charge cancels.
 - **Cint1 isolation switches slowed settling.** At 10/20 um they put several kOhm in
-  series with 24 pF inside the P2 loop. They are now 60/120 um, which is still about
-  2.2 to 2.5 kOhm at the slow corner, and settling is still short of 0.01% in 0.8 us
-  (see the pending list).
+  series with 24 pF inside the P2 loop. At 60/120 um settling was still short of 0.01%
+  in 0.8 us at the slow corner; the entry on the common-mode drop below gives the rest.
 - **Offset 3 sigma of -10.7 fF.** Ccomp, Ch and Cint1 were single instances with a
   multiplier, so each took one mismatch draw for all its units and the Ccomp mismatch
   between the sides came out twice too large. Each unit is now its own instance; the
@@ -36,6 +35,54 @@ Front end and integrators
 - **Unused Cint1 units loaded the summing node.** Parking the output plates of units
   2 to 4 on VCM in the narrow range added 18 pF to each summing node. They now float
   in the narrow range, and the clear on a range change sets them again.
+- **The input reset did not reset the summing nodes.** A 1/2 um reset tgate passing
+  0.9 V is about 360 kOhm at the slow corner against some 88 pF on each summing node.
+  In a copy of the old settling bench that saved the summing nodes (signoff sim at
+  slow, 2026-12-20), INP - INN was still -61.4 mV at the end of the P1 after the step
+  and the common mode sat at 0.933 V. The reset is now five 60/120 um devices (about
+  0.5 kOhm at slow, a time constant near 45 ns) with its own buffer from P1e, and the
+  same copy left -0.006 mV. Its charge is frozen on Ch and cancels. On the new settling
+  bench the residue is 0.013% of the P1 excursion at slow.
+- **Settling at the slow corner was set by the input common-mode loop.** In the last
+  0.6 us of P2, v1 crept by 1.5 mV with a time constant of about 0.22 us, the same as
+  the ICMFB's, while INP - INN and the OTA1 gates stood still. The ICMFB's charge flows
+  through Cint1 into the output common mode, so the range and isolation switches carry
+  a common-mode current. At slow a 60/120 um tgate is 150 Ohm at 0.77 V but 3.1 kOhm at
+  1.0 V and 5.6 kOhm at 0.95 V, where both devices are near threshold and the PMOS has
+  0.7 V of body bias, so v1's two sides drop differently and the difference settles at
+  the ICMFB's pace. Ten-fold wider plain tgates still left 0.011% on the old bench. The PMOS of these
+  switches now sit in their own wells, tied to the side nearer the OTA output, at four
+  times the NMOS width (at slow, 850 Ohm peak instead of 5.6 kOhm for a 60 um NMOS).
+  The range switch, which moves only on a range change, is 480/1920 um and the isolation
+  switch 120/480 um, with strong local P1 drivers so that it opens in step with the
+  autozero switch. The new settling bench reads 0.0033% (tt), 0.0060% (slow) and
+  0.0092% (fast) at 0.8 us (signoff sim of fe_settle, 2026-12-20). At fast the switch
+  drops are negligible and what is left is OTA1's own P2 loop, with a time constant near
+  110 ns; the old switches read 0.0054% there on the new bench.
+- **A well tied to the OTA output drains the held state at the fast corner (open).**
+  With the isolation PMOS well tied to the OTA output, Cint1's held charge drifts by
+  about 1 mV/us of v1 through P1 at fast, 0.3% of a 0.32 V v1 over the phase. In P1 the
+  output autozeroes while the Cint1 plate keeps v1, so the PMOS drain junction on that
+  plate is forward-biased by up to 0.16 V, which conducts at 105 C. At fast the drift
+  and the switch's own charge at the P1 edge (-0.25% of v1) nearly cancel by the end of
+  P1, where the old 60/120 um switch left +0.9%; at slow the P1 edge moves the held
+  state by +0.6% of v1 (old switch -0.13%). A well taken to vdd by two small PMOS
+  while the switch is off was tried: slow settling read 0.0101%, and at fast the front
+  end stopped following, with INP - INN standing at 29 mV through P2; the cause was not
+  found. A plain 480/960 um switch met settling at slow (0.0091%) but moved the held
+  state by -2.4% of v1 at the P1 edge at fast. The tied well is kept for now. These
+  figures are from diagnostic copies of the settling benches that also saved the Cint1
+  nodes (signoff sim, 2026-12-20); no row judges the held state yet.
+- **The range clear could not clear.** The clear switches were 2/4 um, about 130 kOhm
+  at slow, against 24 pF, a time constant of about 3 us for a clear that lasts one P1.
+  They are now 60/120 um with a buffered gate.
+- **The settling bench's second polarity found a pulled-in sensor.** At -1.9427 g the
+  operating point at the slow corner found the sensor model's second, pulled-in
+  solution and gave C1 - C2 = -272 pF, with or without a fresh operating point. A
+  nodeset on the spring node alone fixed slow, but the fast corner still found it
+  (+284 pF) with two of the switch variants tried. The nodeset now holds all four of
+  the model's mechanical nodes near their shared linear value, and the bench sets the
+  input with alterparam and reset so that the nodeset follows it.
 
 - **The start-up row read met for a bias that never started.** Its figure was the time
   to come within 5% of the run's own final current, so a bias stuck at 6.33 uA (10.36
