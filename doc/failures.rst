@@ -50,9 +50,10 @@ Front end and integrators
   a common-mode current. At slow a 60/120 um tgate is 150 Ohm at 0.77 V but 3.1 kOhm at
   1.0 V and 5.6 kOhm at 0.95 V, where both devices are near threshold and the PMOS has
   0.7 V of body bias, so v1's two sides drop differently and the difference settles at
-  the ICMFB's pace. Ten-fold wider plain tgates still left 0.011% on the old bench. The PMOS of these
-  switches now sit in their own wells, tied to the side nearer the OTA output, at four
-  times the NMOS width (at slow, 850 Ohm peak instead of 5.6 kOhm for a 60 um NMOS).
+  the ICMFB's pace. Ten-fold wider plain tgates still left 0.011% on the old bench.
+  The PMOS of these switches now sit in their own wells, tied to the side nearer the
+  OTA output, at four times the NMOS width (at slow, 850 Ohm peak instead of 5.6 kOhm
+  for a 60 um NMOS).
   The range switch, which moves only on a range change, is 480/1920 um and the isolation
   switch 120/480 um, with strong local P1 drivers so that it opens in step with the
   autozero switch. The new settling bench reads 0.0033% (tt), 0.0060% (slow) and
