@@ -158,7 +158,7 @@ transistor-level runs added are at the end.
      - high
      - The reset is five 60/120 um devices with their own buffer from P1e, about
        0.5 kOhm at slow, so the summing nodes settle in about 45 ns; its charge is frozen
-       on Ch and cancels. INP - INN is 0.013% (slow), 0.0002% (tt) and 0.0008% (fast)
+       on Ch and cancels. INP - INN is 0.013% (slow), 0.0001% (tt) and 0.0008% (fast)
        of its P1 excursion when the reset opens (signoff sim of fe_settle, 2026-12-20).
        At slow the common mode is 0.97 mV above VCM then, from the input common-mode
        loop returning its drive through the Cicm pair in P1; it is the same on both
