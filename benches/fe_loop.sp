@@ -3,6 +3,7 @@ Front-end loop stability: OTA1 differential, CMFB1 and ICMFB loops in P1 and P2
 .include $ROOT/cells/ota.spice
 .include $ROOT/cells/cmfb.spice
 .include $ROOT/cells/icmfb.spice
+.include $ROOT/cells/bias.spice
 
 .param vdd=1.8
 * OTA1 autozero switch, as a tgate width. It must match the front end. A tgate of
@@ -39,12 +40,11 @@ vexcb_s excb_i 0 {1.65 - 1.5*(1-az)}
 rexcb excb_i excb 100
 vdac_s dac_i 0 1.65
 rdac dac_i dacref 100
-iib1 vdd ib1 10u
-rib1 vdd ib1 10meg
-cib1 ib1 0 0.2p
-iib3 vdd ib3 10u
-rib3 vdd ib3 10meg
-cib3 ib3 0 0.2p
+* the real bias block, its OTA2 output loaded by an OTA2 bias input
+xbias ib1 ib2 ib3 vdd 0 bias
+xota2 vcm vcm ota2_p ota2_n ota2_ref ota2_ref ib2 vdd 0 ota scale=0.25
+rota2_p ota2_p vcm 100k
+rota2_n ota2_n vcm 100k
 
 * phase levels and their complements
 vp1 p1 0 {az*vdd}
@@ -64,6 +64,13 @@ bcm cm_dc 0 v = max(0, min(1.2, v(cmref) + (v(outp)+v(outn))/2 - 0.9))
 lcm cm_dc cmc_a 1g
 cw_outp outp 0 0.2p
 cw_outn outn 0 0.2p
+* the OTA1 load of P1, 22 units of 30 um a side, as the front end has it
+xswitch_load_p outp load_p p1 p1_b vdd 0 tgate wn=60
+xswitch_load_n outn load_n p1 p1_b vdd 0 tgate wn=60
+xload_p load_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+xload_n load_n 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22
+rload_p load_p vcm 1e12
+rload_n load_n vcm 1e12
 
 * ICMFB with its Cicm return pair, 9 pF per side
 xicm sp sn icm_a vcm zero_in ib3 vdd 0 icmfb
@@ -86,15 +93,15 @@ csensor_p sp exc 18.92p
 cwire_p sp 0 10p
 xcomp_p sp excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48 m=4
 xdac_p sp dacref sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 m={1+3*wide}
-xreset_p sp vcm p1 p1_b vdd 0 tgate wn=1
+xreset_p sp vcm p1 p1_b vdd 0 tgate wn=60 copies=5
 xhold_p ga_p sp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
 xzero_p ga_p outp p1 p1_b vdd 0 tgate wn={az_wn}
 xint_p sp int_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_p sp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
-xrange_p intw_p int_p wide wide_b vdd 0 tgate wn=60
+xrange_p intw_p int_p wide wide_b vdd 0 tgate_well wn=60 copies=8
 * the unused units float in the narrow range; a 1 TOhm resistor gives them a DC level
 rpark_p intw_p vcm 1e12
-xhold_out_p int_p outp p1_b p1 vdd 0 tgate wn=60
+xhold_out_p int_p outp p1_b p1 vdd 0 tgate_well wn=60 copies=2
 ls_p sp vcm 1g
 lg_p ga_p outp 1g
 lint_p int_p int_x_p 1g
@@ -112,15 +119,15 @@ csensor_n sn exc 18.92p
 cwire_n sn 0 10.5p
 xcomp_n sn excb sky130_fd_pr__cap_mim_m3_1 w=48.48 l=48.48 m=4
 xdac_n sn dacref sky130_fd_pr__cap_mim_m3_1 w=11.18 l=11.18 m={1+3*wide}
-xreset_n sn vcm p1 p1_b vdd 0 tgate wn=1
+xreset_n sn vcm p1 p1_b vdd 0 tgate wn=60 copies=5
 xhold_n ga_n sn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
 xzero_n ga_n outn p1 p1_b vdd 0 tgate wn={az_wn}
 xint_n sn int_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_n sn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
-xrange_n intw_n int_n wide wide_b vdd 0 tgate wn=60
+xrange_n intw_n int_n wide wide_b vdd 0 tgate_well wn=60 copies=8
 * the unused units float in the narrow range; a 1 TOhm resistor gives them a DC level
 rpark_n intw_n vcm 1e12
-xhold_out_n int_n outn p1_b p1 vdd 0 tgate wn=60
+xhold_out_n int_n outn p1_b p1 vdd 0 tgate_well wn=60 copies=2
 ls_n sn vcm 1g
 lg_n ga_n outn 1g
 lint_n int_n int_x_n 1g

@@ -323,3 +323,13 @@ transistor-level runs added are at the end.
        now 60/120 um. The autozero switch was sized at 75/150 um before.
      - Rows ``reset_residue`` and ``settling`` at every corner; no mismatch run of the
        front-end switches has been made.
+   * - R3.9 (front-end loops)
+     - fe_loop and int2_loop fed their OTAs from ideal 10 uA sources, and fe_loop keeps
+       its own copy of the front end, which had fallen behind the cell's switches.
+     - medium
+     - Both loop benches now take their bias from the real bias block. fe_loop's copy
+       carries the cell's present reset, range and isolation switches and the OTA1 load
+       of P1. The copy itself stays, because its loops are opened by probes inside it;
+       replacing it by the cell is not done.
+     - Row ``stability_frontend`` (bench ``fe_loop``): 71.5, 67.3 and 74.4 degrees at tt,
+       slow and fast (``signoff sim``, 2026-12-20).
