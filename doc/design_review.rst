@@ -333,3 +333,15 @@ transistor-level runs added are at the end.
        replacing it by the cell is not done.
      - Row ``stability_frontend`` (bench ``fe_loop``): 71.5, 67.3 and 74.4 degrees at tt,
        slow and fast (``signoff sim``, 2026-12-20).
+   * - R3.13 (front end, DAC1, ICMFB)
+     - Cint1 and Ch units were 54.62 um, Ccomp units 48.48 um, Cicm 66.93 um and the
+       ICMFB's Cx 54.77 um square, beyond the 30 um that the MIM generator draws.
+     - medium
+     - Every capacitor of the front end is now an array of separate unit instances of at
+       most 30 um: Ch 20, Cint1 16 and Cicm 6 units of 27.23 um (1.5 pF), Ccomp 16 units of
+       24.16 um (1.18 pF) a side, the OTA1 load of P1 22 units of 30 um, Cx four units of
+       27.3 um. The DAC1 units are 10.11 um with trim units of 2.29 um and a 30 um
+       reservoir. Totals at tt are within 0.02% of the single squares.
+     - Each unit takes its own mismatch draw in rows ``offset`` and ``range_ratio``; the
+       front-end rows run on these netlists. The layout that must match them is not
+       drawn yet.

@@ -54,12 +54,19 @@ Front end and integrators
   The PMOS of these switches now sit in their own wells, tied to the side nearer the
   OTA output, at four times the NMOS width (at slow, 850 Ohm peak instead of 5.6 kOhm
   for a 60 um NMOS).
-  The range switch, which moves only on a range change, is 480/1920 um and the isolation
-  switch 120/480 um, with strong local P1 drivers so that it opens in step with the
-  autozero switch. The new settling bench reads 0.0033% (tt), 0.0060% (slow) and
+  The range switch, which moves only on a range change, was 480/1920 um and the
+  isolation switch is 120/480 um, with strong local P1 drivers so that it opens in step
+  with the autozero switch. The new settling bench reads 0.0033% (tt), 0.0060% (slow) and
   0.0092% (fast) at 0.8 us (signoff sim of fe_settle, 2026-12-20). At fast the switch
   drops are negligible and what is left is OTA1's own P2 loop, with a time constant near
   110 ns; the old switches read 0.0054% there on the new bench.
+- **The range switch's own well clamped the idle Cint1 units at 105 C.** With the range
+  PMOS well tied to int_p, the output plates of units 2 to 4, which float in the narrow
+  range, sat on a forward-biased drain junction. At fast the noise bench then measured
+  C_sum as 44.2 pF and Cint1 as 8.0 pF, where 60.5 and 5.33 pF are right, and printed
+  3.47 aF/rtHz. The range switch is now a plain 480/960 um tgate on the vdd well:
+  settling reads 0.0051% at slow and 0.0070% at fast on a copy with only that change,
+  and the noise bench 60.5 pF and 4.85 aF/rtHz at fast (signoff sim, 2026-12-20).
 - **A well tied to the OTA output drains the held state at the fast corner (open).**
   With the isolation PMOS well tied to the OTA output, Cint1's held charge drifts by
   about 1 mV/us of v1 through P1 at fast, 0.3% of a 0.32 V v1 over the phase. In P1 the
