@@ -7,10 +7,12 @@ first integrator samples the sensor directly with correlated double sampling (CD
 two range pins set full scale to +-0.5 pF or +-2 pF by switching the feedback DAC and
 the integration capacitors together. It runs from 1.7 to 1.9 V over -40 to 105 C.
 
-This is a first cut: every analog block is transistors, the logic is synthesised to
-kit cells and simulated as their transistors, and the whole circuit converts. Nothing is
-drawn yet, and the real-number model is not built. What is open is listed in
-`signoff/pending`, which CI prints.
+Every analog block is transistors, the logic is synthesised to kit cells and simulated
+as their transistors, and the whole circuit converts at every corner. A static trim,
+TRIM[3:0], sets the gain of every DAC1 unit so that full scale holds over the MIM
+corners. Every capacitor is an array of MIM units of at most 30 um, as the kit's
+generator draws them. Nothing is drawn yet, and the real-number model is not built.
+What is open is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -20,7 +22,7 @@ drawn yet, and the real-number model is not built. What is open is listed in
  sensor C2 -- INN --+  ICMFB, Cicm 9 pF  |
                     v                    |
  Ccomp <- EXCB  [front end: CDS integrator, OTA1, CMFB1, Ch 30 pF, Cint1 6/24 pF]
-                    |  ^ DAC1 (4 x 0.25 pF a side)
+                    |  ^ DAC1 (4 x 0.25 pF a side, gain trim from TRIM[3:0])
                     v  |
                 [int2: OTA2, CMFB2, Cs2 2 pF, Cint2 4 pF, DAC2 83 fF]
                     |
@@ -154,7 +156,7 @@ start 16 cycles after reset.
 | `rtl/` | PHASEGEN, the range control and the output control, SystemVerilog |
 | `flow/` | the Yosys script that maps the logic to sky130_fd_sc_hd |
 | `benches/` | ngspice decks, the sensor model, and the logic testbench |
-| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner and the cycle timer |
+| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner with its trim search, and the cycle timer |
 | `signoff/` | `catrac.toml`, the locked limits, and `pending` |
 | `tests/` | Tcl tests of the bitstream figures, their cases, and the planted faults |
 | `doc/` | design review table, design failures, plot |
