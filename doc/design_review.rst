@@ -149,7 +149,9 @@ transistor-level runs added are at the end.
        was tried moved the offset bench's samples by 1.6 to 26 fF, and backward Euler,
        which kept them, costs 0.72. With ideal logic the floor at reltol=1e-4 with bypass
        is 0.27, above a fourth. The design failures notes (Simulation) give each
-       setting's cost and charge error.
+       setting's cost and charge error. The front-end changes that close R3.1 to R3.4
+       and R3.13 then raised a 64-cycle record from about 15 to 23-26 minutes beside the
+       other runs, so a clean-clone CI run needs about 95 minutes.
      - CI's own run time, on the pending list as ``ci_time``.
    * - P4.3
      - A 2% trim step is 5 fF on a 0.25 pF unit, under the smallest MIM drawn, and the

@@ -383,6 +383,21 @@ Simulation
   the usual time. The int2 gain bench leaves the source out and instead checks that
   every P4, the p3e edge and the clear come within 20 ns of their places, and prints
   no figure when one does not.
+- **The half-scale records read about two bits low at tt and slow after the front-end
+  changes (open).** With the trim alone (before the front end, int2 and OTA changes were
+  merged) the half-scale record at tt read 47 of 64 ones, 2.93 %FS low, and its
+  corrected mean 1.17 %FS low. After the merges it read 46 of 64 at tt and at slow, 6.06
+  %FS low, with corrected means 4.88 and 3.67 %FS low, while fast read 48 of 64 (0.19
+  %FS). The function row (10 %FS) is still met. The cause has not been looked for; the
+  held-state movement of the isolation switch at the P1 edge (+0.6% of v1 at slow) is
+  one candidate (``bash .ci/run`` on a clean clone of commit 8741245, 2026-12-20).
+- **The first clean-clone run after the front-end changes failed.** The whole-circuit
+  record benches list their cells by hand, and the well-tied switch cell was missing
+  from those lists, so ngspice found no ``tgate_well`` and every record stopped at its
+  netlist. The planted ICMFB fault, a patch against the old single Cicm squares, no
+  longer applied. The lists now carry the cell and the patch rewires all twelve Cicm
+  units (``bash .ci/run`` on a clean clone of commit 547904a, 2026-12-20, SIGNOFF FAIL
+  after 22 minutes).
 - **The plain demo deck found no kit devices.** With the kit's ``.lib`` line inside
   the included ``benches/typical.spice``, ngspice reported every sky130_fd_pr__nfet_01v8
   as an unknown subcircuit. The ``.lib`` line now sits in each plain deck itself.

@@ -42,58 +42,68 @@ v1 in P3 and integrates it with DAC2 in P4, when DOUT is updated.
 
 Every figure below is from the schematic, simulated as transistors with the kit's
 models, junction areas and estimated wire loads, by `bash .ci/run` (which ends in
-`signoff run signoff/catrac.toml`) on a clean clone of commit 06bfc04, on this machine
-on 2026-12-20, in 3041 s. None comes from an extracted layout or from the model, because neither
-exists yet. The run ended SIGNOFF OPEN, with every miss on the pending list.
+`signoff run signoff/catrac.toml`) on a clean clone of commit 8741245, on this machine
+on 2026-12-20, and read from that run's logs. The kit's logic cells carry estimated
+junction areas (design review table, R3.12). None comes from an extracted layout or from
+the model, because neither exists yet, although the noise and settling rows ask for the
+extracted front end. The run was still in its two 256-bit agreement records when this was written, about 80
+minutes after it started. Every other bench had finished, and the figures below are
+from their logs; the run's verdict and the 256-bit figures are not known yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Input-referred noise, .noise estimate | at most 6 aF/rtHz | 4.92 aF/rtHz | slow (2.98 tt, 2.96 fast) | schematic; the row wants the extracted front end |
-| Noise at typical (stretch) | at most 3 aF/rtHz | 2.98 aF/rtHz | tt | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -7.22 fF (mean -1.78, sigma 1.81) | tt, 30 samples | schematic |
-| Range ratio | 3.98 to 4.02 | 3.9957 | fast, 10 samples a corner | schematic |
-| Front-end settling at 0.8 us, +-2 pF range | at most 0.01% | 0.142% (missed) | slow (0.0008% tt, 0.001% fast) | schematic; the row wants the extracted front end |
-| Power, whole circuit with excitation | at most 1.4 mW | 0.817 mW | tt | schematic |
-| Function, 64 bits at half scale | at most 10 %FS | 9.57 %FS | fast (0.197 tt, 6.13 slow) | schematic |
-| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 14.78 %FS (missed) | slow (10.34 fast) | schematic |
-| Function, two records of 256 bits | at most 2 %FS | 0.245 %FS (0.043 at +0.9 FS in +-0.5 pF, 0.245 at -0.9 FS in +-2 pF) | tt | schematic |
-| Front-end loop phase margin | at least 60 deg | 69.3 deg | slow | schematic |
-| int2 loop phase margin | at least 60 deg | 74.6 deg | tt | schematic |
+| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.85 aF/rtHz | fast (4.31 tt, 4.01 slow) | schematic; the row wants the extracted front end |
+| Noise at typical (stretch) | at most 3 aF/rtHz | 4.31 aF/rtHz (missed) | tt | schematic |
+| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.85 aF/rtHz (missed) | fast | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -7.93 fF (mean -4.17, sigma 1.26) | tt, 30 samples | schematic |
+| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9941 to 4.0008 | 10 samples a corner | schematic |
+| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow) | schematic; the row wants the extracted front end |
+| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow | schematic |
+| int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast) | schematic |
+| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples | schematic |
+| Power, whole circuit with excitation | at most 1.4 mW | 0.888 mW | tt | schematic |
+| Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | tt and slow (0.19 fast); corrected 4.88, 3.67, 0.72 | schematic |
+| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 5.31 %FS | slow (0.95 fast); corrected 6.40, 1.34 | schematic |
+| Function, two records of 256 bits | at most 2 %FS | not finished in this run (0.245 %FS in the run of commit 06bfc04, before the trim and the front-end changes) | tt | schematic |
+| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast) | schematic |
+| int2 loop phase margin | at least 60 deg | 71.9 deg | fast (72.0 tt, 72.2 slow) | schematic |
 | Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast) | schematic |
+| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.20%, +0.84%, -0.96%) | schematic |
+| OTA1 gain over +-0.5 V differential output | at least 70 dB | 70.07 dB | fast (75.8 tt, 80.6 slow) | schematic |
+| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.2 dB | slow | schematic |
+| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.45 mS, 68.8 dB | fast | schematic |
+| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -5.2 to 8.3 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow | schematic |
+| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow | schematic |
 | Logic bench failures | 0 | 0 | RTL and mapped netlist | Icarus |
-| Summing-node common-mode step | within +-5 mV | -0.13 mV | slow (0.004 tt, 0.11 fast) | schematic |
-| Smallest phase gap | at least 2 ns | 2.51 ns | fast (3.43 tt, 5.78 slow) | schematic |
-| Largest phase gap at fast | at most 5 ns | 2.91 ns | fast | schematic |
+| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.073 slow) | schematic |
+| Smallest phase gap | at least 2 ns | 2.54 ns | fast (3.47 tt, 5.87 slow) | schematic |
+| Largest phase gap at fast | at most 5 ns | 2.93 ns | fast | schematic |
 | Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt | bench model |
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
-The records at 0.9 of the specified full scale miss at the slow and fast corners because
-full scale is 2 Cdac1, a MIM capacitor, while the sensor is not. At the fast corner full
-scale is 11% small, so a 0.45 pF input lies above it. A common gain trim on the DAC
-units is planned. The half-scale records meet their row at every corner, but at fast
-the MIM error alone reads the input about 6 %FS high, and 64 bits resolve only about
-3 %FS a bit, so 9.57 %FS there is one bit from the limit. Each record counts its bits at
-the rising edges of DSTB. Earlier runs averaged DOUT over a window and read 4.48 %FS at
-fast, from records in which the phase counter skipped P4 at some edges (see the design
-failures notes).
+Full scale is 2 Cdac1, a MIM capacitor, while the sensor is not, so every DAC1 unit
+carries a gain trim set by TRIM[3:0]. The kit's cap corners move these small units by
++15% and -13%, more than the plan's +11.5% and -11%, because their perimeter counts, so
+the trim runs from about -15.5% to +20% at typical in steps of about 2.4% (half-swing
+bit 0). Each whole-circuit record first runs the trim search on DAC1 alone at its corner
+and fails if the code lies at either end of the range; a unit drawn 5% small takes code
+15 at fast, which the planted fault `dac1_unit_small` shows. The records print, beside
+the raw bitstream mean, a mean corrected for the change of the first integrator's state
+over the counted bits; on the records run so far it has differed from the raw mean by
+up to 2.3 %FS either way and has not been checked against a known answer.
 
 ## Simulation cost
 
-The whole circuit is 672 MOSFETs, 361 of them in kit cells (the logic and the two
-buffers of its gap delay). Its records run at reltol=1e-4 and trtol=20 with device
-bypass. Timed side by side on this machine over eight cycles after reset (`make
-cycle-time`, 2026-12-20), it took 11.0 s a cycle and 5799 time points, against 17.7 s a cycle
-and 7282 time points for the first circuit (commit c3b17c7). That is 0.62 of the first
-circuit's CPU a cycle. The saving comes from the non-overlap delay, now one RC stage
-instead of a chain of eight kit delay cells, and from bypass, which left the two
-256-cycle records' means within 0.003 %FS. Two later side-by-side batches of the same
-8-cycle runs (2026-12-20, ngspice on `benches/cycle_time.sp`, four to seven runs at a
-time) gave 0.58 and 0.49. `make cycle-time` now runs a plain deck and reports ngspice's
-own transient time, leaving out the 12 s that the kit's `.lib` call takes to read: 12.0 s
-a cycle and 5792 time points on 2026-12-20, beside three other runs. Since then the
-whole-circuit decks carry extra breakpoints early in every rising MCLK ramp, without
-which the phase counter skipped P4 at some edges at the fast corner (see the design
-failures notes). They took 23% more time points over 150 us at fast.
+The whole circuit is 733 MOSFETs (818 counting parallel copies), 359 of them in kit
+cells (the logic and the two buffers of its gap delay), and every capacitor of the front
+end is an array of MIM units. Its records run at reltol=1e-4 and trtol=20 with device
+bypass. Side by side with commit e77d60c on this machine (ngspice on
+`benches/cycle_time.sp`, three runs at a time, 2026-12-20), the DAC1 trim and the junction
+estimate of the logic took 89.1 s of transient for eight cycles against 80.5 s, and 7325
+time points against 7059: 11% more. That was before the front-end and integrator changes
+of the same day (larger switches and their drivers, the OTA1 load of P1, and the unit
+arrays), which were not timed on their own. The ratio to the first circuit (commit
+c3b17c7) was last measured at 0.49 and 0.58 before these changes.
 
 Looser tolerances were tried and not kept (see the design failures notes). With two
 extra breakpoints in every MCLK ramp the kit-cell logic keeps its phase sequence even at
@@ -103,13 +113,15 @@ bench then moves by up to 26 fF (12 fF with bypass), and trtol=40 already moves 
 own setting has converged: trtol=7, and reltol=3e-5, move the offset samples by at most
 0.05 fF.
 
-The clean-clone run of `.ci/run` above took 51 minutes (3041 s) on 8 cores, against 83
-for the first circuit and 55 for commit 03a7f1f. Its longest part is the bench
-`agreement`, which starts about 8 minutes in and whose two records of 256 bits then
-take 42 minutes beside the other benches. This is still over the 30 minutes aimed
-at, and on a machine four times slower the records would not end within CI's time. The
-miss is on the pending list. A second clean-clone run, of commit 3ead3c3, which changed
-only documents and the pending reasons, took 46 minutes (2784 s) with the same figures.
+The clean-clone run of commit 8741245 started its agreement records 13 minutes in,
+after the 30 offset samples (11 minutes, against 4 before the front-end changes) and
+the benches of the other locked rows: signoff started the runs in the order of the
+locked rows, not of the benches in `signoff/catrac.toml`. Its 64-cycle records took 23
+to 26 minutes each beside seven other runs, against about 15 before the front-end
+changes, so the two records of 256 bits need about 80 minutes and the whole run about
+95 minutes on 8 cores of this machine. That is three times the 30 minutes aimed at and
+close to the agreement bench's 100-minute limit, and on a machine four times slower the
+run cannot end within CI's 120 minutes. The miss is on the pending list.
 
 ## Using it
 
@@ -121,7 +133,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic netlist and runs a plain ngspice deck of the whole circuit at typical with a half-scale input: 137 us, of which 24 bits are counted at the DSTB edges after 8 warm-up cycles. ngspice shows the simulated time as it goes. It prints the bitstream mean, writes `build/demo_record.png` with the bitstream and the integrator outputs, and fails when ngspice gives no mean. `doc/demo_record.png` is a copy from one such run, which took 5 min 12 s on this machine on 2026-12-20 and printed 0.75. |
+| `make` | Builds the logic netlist and runs a plain ngspice deck of the whole circuit at typical with a half-scale input: 137 us, of which 24 bits are counted at the DSTB edges after 8 warm-up cycles. ngspice shows the simulated time as it goes. It prints the bitstream mean, writes `build/demo_record.png` with the bitstream and the integrator outputs, and fails when ngspice gives no mean. `doc/demo_record.png` is a copy from one such run, of commit 71af21e before the trim and the front-end changes, which took 5 min 12 s on this machine on 2026-12-20 and printed 0.75; the demo has not been timed since. |
 | `make test` | Runs the Tcl tests and the logic build, then `signoff run signoff/catrac.toml`, whole. |
 | `make cycle-time` | Times the whole circuit over eight cycles at typical, from ngspice's own transient time. |
 | `make logic-update` | Copies the logic netlist built from `rtl/` over `cells/catrac_logic.spice`. |
