@@ -225,7 +225,9 @@ transistor-level runs added are at the end.
        and 4.77 aF/rtHz (fast); at fast the terms are 2.76, 2.34, 2.36 and 2.03, and the
        rest is mostly the autozero switch's kT/C, which the P1 load lets through. The
        budget of 4.5 is not met at fast; the design failures notes (Noise) give the
-       attempts.
+       attempts. With the switches of R3.3 and R3.4 merged, the clean-clone run of commit
+       8741245 read 4.31, 4.01 and 4.85 aF/rtHz, so the stretch row's 4.8 is missed at
+       fast too.
      - Row ``noise`` at every corner on the schematic, with each term printed; the
        stretch row ``noise_budget`` (4.8) prints the margin against the budget. The
        extracted front end does not exist yet.

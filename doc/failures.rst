@@ -209,7 +209,10 @@ Noise
   is 0.129% at slow (0.141% before), 0.00088% at tt and 0.0015% at fast (0.00084% and
   0.0010% before). ``fe_loop`` reads 73.4, 69.4 and 75.7 degrees at tt, slow and fast,
   as before, with the autozero and P2 loops at 79 to 89 degrees; its own copy of the
-  front end has no P1 load, which would only add to the autozero loop's margin.
+  front end had no P1 load then. With the load and the new switches in that copy it
+  reads 71.5, 67.3 and 74.4 degrees. With the switches of the settling work merged,
+  the clean-clone run of commit 8741245 read 4.31, 4.01 and 4.85 aF/rtHz, which misses
+  the stretch row's 4.8 at fast.
   ``int2_loop`` at slow reads 70.7 degrees (74.9 before). ``benches/ota_gain.sp``,
   which no row lists, was run through a scratch configuration, also with its targets
   moved to +-0.35 V: OTA1 takes 285, 276 and 292 uA at tt, slow and fast, and its gain
