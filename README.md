@@ -90,7 +90,7 @@ and fails if the code lies at either end of the range; a unit drawn 5% small tak
 15 at fast, which the planted fault `dac1_unit_small` shows. The records print, beside
 the raw bitstream mean, a mean corrected for the change of the first integrator's state
 over the counted bits; on the records run so far it has differed from the raw mean by
-up to 2.3 %FS either way and has not been checked against a known answer.
+up to 2.4 %FS either way and has not been checked against a known answer.
 
 ## Simulation cost
 
