@@ -46,9 +46,9 @@ models, junction areas and estimated wire loads, by `bash .ci/run` (which ends i
 on 2026-12-20, and read from that run's logs. The kit's logic cells carry estimated
 junction areas (design review table, R3.12). None comes from an extracted layout or from
 the model, because neither exists yet, although the noise and settling rows ask for the
-extracted front end. The run was still in its two 256-bit agreement records when this was written, about 80
-minutes after it started. Every other bench had finished, and the figures below are
-from their logs; the run's verdict and the 256-bit figures are not known yet.
+extracted front end. The figures below are read from the run's logs. Its agreement records finished after
+about 85 minutes and missed function_typical (2.60 %FS against 2), which was not on
+the pending list, so the run ended SIGNOFF FAIL; the row is on the pending list now.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ from their logs; the run's verdict and the 256-bit figures are not known yet.
 | Power, whole circuit with excitation | at most 1.4 mW | 0.888 mW | tt | schematic |
 | Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | tt and slow (0.19 fast); corrected 4.88, 3.67, 0.72 | schematic |
 | Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 5.31 %FS | slow (0.95 fast); corrected 6.40, 1.34 | schematic |
-| Function, two records of 256 bits | at most 2 %FS | not finished in this run (0.245 %FS in the run of commit 06bfc04, before the trim and the front-end changes) | tt | schematic |
+| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt | schematic |
 | Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast) | schematic |
 | int2 loop phase margin | at least 60 deg | 71.9 deg | fast (72.0 tt, 72.2 slow) | schematic |
 | Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast) | schematic |
