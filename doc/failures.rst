@@ -391,7 +391,8 @@ Simulation
   merged) the half-scale record at tt read 47 of 64 ones, 2.93 %FS low, and its
   corrected mean 1.17 %FS low. After the merges it read 46 of 64 at tt and at slow, 6.06
   %FS low, with corrected means 4.88 and 3.67 %FS low, while fast read 48 of 64 (0.19
-  %FS). The function row (10 %FS) is still met. The cause has not been looked for; the
+  %FS). The function row (10 %FS) is still met, but the 256-bit records at tt read
+  2.40 and 2.60 %FS, which misses function_typical (2). The cause has not been looked for; the
   held-state movement of the isolation switch at the P1 edge (+0.6% of v1 at slow) is
   one candidate (``bash .ci/run`` on a clean clone of commit 8741245, 2026-12-20).
 - **The first clean-clone run after the front-end changes failed.** The whole-circuit
