@@ -118,8 +118,8 @@ after the 30 offset samples (11 minutes, against 4 before the front-end changes)
 the benches of the other locked rows: signoff started the runs in the order of the
 locked rows, not of the benches in `signoff/catrac.toml`. Its 64-cycle records took 23
 to 26 minutes each beside seven other runs, against about 15 before the front-end
-changes, so the two records of 256 bits need about 80 minutes and the whole run about
-95 minutes on 8 cores of this machine. That is three times the 30 minutes aimed at and
+changes. The two records of 256 bits took about 75 minutes, and the whole run about
+90 minutes on 8 cores of this machine. That is three times the 30 minutes aimed at and
 close to the agreement bench's 100-minute limit, and on a machine four times slower the
 run cannot end within CI's 120 minutes. The miss is on the pending list.
 
