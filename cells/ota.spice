@@ -11,7 +11,9 @@ xbias_p bias_x vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16
 xbias_p_cas vbp vbpc bias_x vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * starved diodes set the cascode gates, leaving 0.25 to 0.5 V across sources and sinks
 xbias_pc_sink vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias_pc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PMOS diode is 2/4: at 1/4 it pulled vbpc to 0.09 V at ff, 1.7 V, 105 C, which
+* left the PMOS cascodes in triode at the high output and the gain at 53 dB.
+xbias_pc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_nc_src vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias_nc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
