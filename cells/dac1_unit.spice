@@ -26,10 +26,14 @@ xtrim_n1 trim1 gate vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0
 xtrim_c1 top trim1 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
 xtrim_p2 trim2 gate rail2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtrim_n2 trim2 gate vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrim_c2 top trim2 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29 m=2
+xtrim_c2_1 top trim2 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
+xtrim_c2_2 top trim2 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
 xtrim_p3 trim3 gate rail3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xtrim_n3 trim3 gate vrefn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xtrim_c3 top trim3 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29 m=4
+xtrim_c3_1 top trim3 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
+xtrim_c3_2 top trim3 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
+xtrim_c3_3 top trim3 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
+xtrim_c3_4 top trim3 sky130_fd_pr__cap_mim_m3_1 w=2.29 l=2.29
 
 * ESTIMATED WIRE LOADS
 cwire bottom vss 5f
