@@ -35,10 +35,8 @@ xgate_lw wide h vss vss vdd vdd lw junction_sky130_fd_sc_hd__nand2_1
 
 * TRIM
 .param trim_code=0
-vtrim3 trim3 0 {vdd*floor(trim_code/8)}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+.include $ROOT/benches/trim_levels.spice
+xtrim trim3 trim2 trim1 trim0 trim_levels code={trim_code}
 
 * DAC
 xdac sp sn h l hw lw trim0 trim1 trim2 trim3 vrefp vrefn vcm vdd vss dac1

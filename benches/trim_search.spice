@@ -27,10 +27,8 @@ vh h_src 0 pwl(0 0 108n 0 111n {vdd} 300n {vdd} 303n 0 508n 0 511n {vdd} 1500n {
 rl l_src l 100
 rh h_src h 100
 vwide_high wide_high 0 {vdd}
-vtrim3 trim3 0 {vdd*floor(trim_code/8)}
-vtrim2 trim2 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-vtrim1 trim1 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vtrim0 trim0 0 {vdd*(trim_code-2*floor(trim_code/2))}
+.include $ROOT/benches/trim_levels.spice
+xtrim trim3 trim2 trim1 trim0 trim_levels code={trim_code}
 
 xdac sp sn h l wide_high wide_high trim0 trim1 trim2 trim3 vrefp vrefn vcm vdd vss dac1
 
