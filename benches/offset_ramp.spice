@@ -18,7 +18,7 @@ cinn inn 0 0.5p
 .control
 set num_threads=1
 save d inp_src inn_src vdd
-* Decisions within 0.1 ns steps of a clock edge; see the comparator's own notes.
+* The 50 ps step keeps each decision within the 0.1 ns that the comparator needs.
 tran 50p 4.5u 0 50p
 
 * FIRST HIGH DECISION
