@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# DAC1 charge per cycle in the whole circuit against the trim search's surroundings, at
+# the code that the search picks. Called by signoff as a command bench; $SIGNOFF_HEADER
+# and $SIGNOFF_NETLIST hold the corner and the cells, and every file goes in $SIGNOFF_DIR.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tools bitstream.tcl]
+
+foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists ::env($variable)]} { puts stderr "dac_in_situ: $variable is not set"; exit 2 }
+}
+cd $::env(SIGNOFF_DIR)
+set ::env(ROOT) $root
+
+# Half of the +-0.5 pF range. Two cycles after reset settle the start, then eight are fitted.
+set accel 0.2428
+set t_release 2.2e-6
+set fit_start 10e-6
+set fit_cycles 8
+set t_stop [expr {$fit_start + 0.5e-6 + $fit_cycles * 4e-6 + 0.1e-6}]
+
+proc deck_head {channel title} {
+    puts $channel $title
+    puts $channel ".include \"$::env(SIGNOFF_HEADER)\""
+    puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
+    puts $channel ".param vdd=$::env(SIGNOFF_VDD)"
+}
+
+proc run_deck {name} {
+    set start [clock milliseconds]
+    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
+        puts "dac_in_situ: ngspice failed on $name: $message"
+        exit 1
+    }
+    set log [open $name.log]; set text [read $log]; close $log
+    puts "${name}_wall_s = [expr {([clock milliseconds] - $start) / 1000.0}]"
+    return $text
+}
+
+proc figure {figures name where} {
+    if {[catch {bitstream::figure $figures $name $where} value]} {
+        puts "dac_in_situ: $value"
+        exit 1
+    }
+    return $value
+}
+
+# CINT1 UNITS
+# The search's charge is turned into mV of vc with the capacitance of the front end's
+# own narrow-range Cint1 units at this corner, read from its netlist.
+set netlist [open [file join $root cells frontend.spice]]
+set units {}
+foreach line [split [read $netlist] \n] {
+    if {[regexp {^x(int_[pn]_\d+)\s+in[pn]\s+int_([pn])\s+(sky130_fd_pr__cap_mim_m3_1\s.*)$} $line -> unit side rest]} {
+        lappend units $unit $side $rest
+    }
+}
+close $netlist
+if {[llength $units] == 0} {
+    puts "dac_in_situ: no Cint1 units xint_p_N and xint_n_N in cells/frontend.spice"
+    exit 1
+}
+
+# TRIM SEARCH SURROUNDINGS
+set deck [open search.sp w]
+deck_head $deck "CATRAC DAC1 charge in the trim search's surroundings"
+puts $deck "* Cint1 of each side ramped by 0.5 V in 2 us"
+foreach {unit side rest} $units {
+    puts $deck "x$unit cint_$side 0 $rest"
+}
+puts $deck "vcint_p cint_p 0 pwl(0 0 2u 0.5)"
+puts $deck "vcint_n cint_n 0 pwl(0 0 2u 0.5)"
+puts $deck ".control"
+puts $deck "save i(vcint_p) i(vcint_n)"
+puts $deck ".endc"
+puts $deck ".include \"$root/benches/trim_search.spice\""
+puts $deck ".control"
+puts $deck "meas tran cint_current_p avg i(vcint_p) from=0.5u to=1.5u"
+puts $deck "meas tran cint_current_n avg i(vcint_n) from=0.5u to=1.5u"
+puts $deck "let cint1_p_pf = 1e12 * abs(cint_current_p) / 0.25e6"
+puts $deck "let cint1_n_pf = 1e12 * abs(cint_current_n) / 0.25e6"
+puts $deck "let search_charge_pc = trim_charge_pc\[trim_code\]"
+puts $deck "echo \"cint1_p_pf = \$&cint1_p_pf\""
+puts $deck "echo \"cint1_n_pf = \$&cint1_n_pf\""
+puts $deck "echo \"search_charge_pc = \$&search_charge_pc\""
+puts $deck ".endc"
+puts $deck ".end"
+close $deck
+set figures [bitstream::figures [run_deck search]]
+set trim_code [expr {int(round([figure $figures trim_code search]))}]
+if {[figure $figures trim_at_end search] != 0} {
+    puts "dac_in_situ: the trim search picked code $trim_code, at an end of its range"
+    exit 1
+}
+set cint_p [figure $figures cint1_p_pf search]
+set cint_n [figure $figures cint1_n_pf search]
+set charge [figure $figures search_charge_pc search]
+# half the differential charge lands on each side's Cint1
+set b_search [expr {1000.0 * $charge / 2.0 * (1.0 / $cint_p + 1.0 / $cint_n)}]
+
+# WHOLE CIRCUIT
+set deck [open whole.sp w]
+deck_head $deck "CATRAC DAC1 charge in the whole circuit"
+puts $deck ".param accel=$accel range_code=0 trim_code=$trim_code t_release=$t_release powered=1"
+puts $deck ".include \"$root/benches/whole_circuit.spice\""
+puts $deck ".control"
+puts $deck "set num_threads=1"
+puts $deck "save v(vdd_pin) v(inp_pin) v(inn_pin) v(xcatrac.xfrontend.int_p) v(xcatrac.xfrontend.int_n)"
+puts $deck "+ v(xcatrac.p1) v(xcatrac.p2) v(xcatrac.d)"
+puts $deck "tran 1n $t_stop 0 50n"
+puts $deck "rusage trantime"
+foreach {variable value} [list fit_inp inp_pin fit_inn inn_pin fit_int_p xcatrac.xfrontend.int_p \
+        fit_int_n xcatrac.xfrontend.int_n fit_p1 xcatrac.p1 fit_p2 xcatrac.p2 fit_d xcatrac.d \
+        fit_vdd vdd_pin fit_start $fit_start fit_cycles $fit_cycles] {
+    puts $deck "set $variable = $value"
+}
+puts $deck ".endc"
+puts $deck ".include \"$root/benches/charge_fit.spice\""
+puts $deck ".end"
+close $deck
+set text [run_deck whole]
+set figures [bitstream::figures $text]
+set b_whole [figure $figures fit_b_mv whole]
+set a_whole [figure $figures fit_a_mv whole]
+set residual [figure $figures fit_residual_mv whole]
+if {[regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
+    puts "whole_tran_s = $seconds"
+}
+
+# RESULTS
+puts "trim_code = $trim_code"
+puts "cint1_pf = [expr {($cint_p + $cint_n) / 2.0}]"
+puts "search_charge_pc = $charge"
+puts "b_search_mv = $b_search"
+puts "a_whole_mv = $a_whole"
+puts "b_whole_mv = $b_whole"
+puts "fit_residual_mv = $residual"
+puts "charge_mismatch_pct = [expr {100.0 * ($b_whole / $b_search - 1.0)}]"
+
+# The fit with a held-state loss as a third term tells this gap from a leak of Cint1.
+if {[dict exists $figures fit_b_loss_mv] && [dict exists $figures fit_loss_pct]} {
+    set b_loss [dict get $figures fit_b_loss_mv]
+    puts "b_whole_loss_mv = $b_loss"
+    puts "loss_pct = [dict get $figures fit_loss_pct]"
+    puts "charge_mismatch_loss_pct = [expr {100.0 * ($b_loss / $b_search - 1.0)}]"
+}
