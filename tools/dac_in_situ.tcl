@@ -64,26 +64,15 @@ if {[llength $units] == 0} {
 # TRIM SEARCH SURROUNDINGS
 set deck [open search.sp w]
 deck_head $deck "CATRAC DAC1 charge in the trim search's surroundings"
-puts $deck "* Cint1 of each side ramped by 0.5 V in 2 us"
 foreach {unit side rest} $units {
     puts $deck "x$unit cint_$side 0 $rest"
 }
-puts $deck "vcint_p cint_p 0 pwl(0 0 2u 0.5)"
-puts $deck "vcint_n cint_n 0 pwl(0 0 2u 0.5)"
-puts $deck ".control"
-puts $deck "save i(vcint_p) i(vcint_n)"
-puts $deck ".endc"
 puts $deck ".include \"$root/benches/trim_search.spice\""
 puts $deck ".control"
-puts $deck "meas tran cint_current_p avg i(vcint_p) from=0.5u to=1.5u"
-puts $deck "meas tran cint_current_n avg i(vcint_n) from=0.5u to=1.5u"
-puts $deck "let cint1_p_pf = 1e12 * abs(cint_current_p) / 0.25e6"
-puts $deck "let cint1_n_pf = 1e12 * abs(cint_current_n) / 0.25e6"
 puts $deck "let search_charge_pc = trim_charge_pc\[trim_code\]"
-puts $deck "echo \"cint1_p_pf = \$&cint1_p_pf\""
-puts $deck "echo \"cint1_n_pf = \$&cint1_n_pf\""
 puts $deck "echo \"search_charge_pc = \$&search_charge_pc\""
 puts $deck ".endc"
+puts $deck ".include \"$root/benches/cint_ramp.spice\""
 puts $deck ".end"
 close $deck
 set figures [bitstream::figures [run_deck search]]
