@@ -6,6 +6,8 @@ module logic_tb;
   localparam real MIN_GAP = 2.0;
   localparam real GAP_DELAY = 4.0;  // the RC delay cell, about 3.5 ns as transistors
   localparam real MAX_GAP = 60.0;
+  localparam real SETTLE = 3.0;      // a few gate delays of the unit-delay cells
+  localparam real MIN_EXC_LEAD = GAP_DELAY + SETTLE;   // pexc after p1
 
   logic mclk = 1'b0, rst_n, d = 1'b0;   // rst_n starts unknown and falls at 5 ns
   wire mclk_late;                       // MCLK through the gap delay cell
@@ -43,16 +45,23 @@ module logic_tb;
 
   // MCLK
   always #(PERIOD / 2) mclk = ~mclk;
-  assign #(GAP_DELAY) mclk_late = mclk;
+  gap_delay clock_delay (.mclk, .mclk_late);
 
   // COMPARATOR
-  // d moves once, 1 to 50 ns after each P1 rise, from a fixed-seed sequence.
+  // d moves once, 1 to 50 ns after each P1 rise, from a fixed-seed sequence, so
+  // it moves both ahead of pexc and after it. In P3 it flips for 20 ns, which
+  // must reach none of the outputs.
   integer seed = 7;
   logic d_next;
   always @(posedge p1) if (running) begin
     d_next = $random(seed);
     #(1 + ($unsigned($random(seed)) % 50));
     d = d_next;
+  end
+  always @(posedge p3) if (running) begin
+    #(100 + ($unsigned($random(seed)) % 700));
+    d = ~d;
+    #20 d = ~d;
   end
 
   // X CHECK
@@ -137,14 +146,52 @@ module logic_tb;
   end
 
   // EXCITATION EDGES
-  // pexc ends only once P2 has begun, and begins once P1 has.
+  // pexc ends only once P2 has begun, and begins at least a gap delay after P1 has.
+  realtime pexc_edge = -1.0e9;
+  always @(pexc) pexc_edge = $realtime;
   always @(negedge pexc) if (checking && running) begin
     #0.5 checks++;
     if (p2 !== 1'b1) fail("pexc fell ahead of p2");
   end
+  realtime pexc_lead_min = 1.0e9;
   always @(posedge pexc) if (checking && running) begin
+    checks++;
+    if ($realtime - p1_rise < pexc_lead_min) pexc_lead_min = $realtime - p1_rise;
+    if ($realtime - p1_rise < MIN_EXC_LEAD)
+      fail($sformatf("pexc rose %0.2f ns after p1", $realtime - p1_rise));
     #0.5 checks++;
     if (p1 !== 1'b1) fail("pexc rose ahead of p1");
+  end
+
+  // DAC1 EDGES
+  // The DAC1 gates follow d while pexc is high and the decision held at pexc's
+  // fall otherwise. They move only just after an edge of pexc or, while pexc is
+  // high, just after d moves.
+  logic d_held_model = 1'b0;
+  realtime d_edge = -1.0e9;
+  always @(d) d_edge = $realtime;
+  always @(d or pexc) if (pexc === 1'b1) d_held_model = d;
+  always @(dac1_h or dac1_l) if (checking) begin
+    checks++;
+    if ($realtime - pexc_edge > SETTLE && !(pexc === 1'b1 && $realtime - d_edge <= SETTLE))
+      fail($sformatf("a DAC1 gate moved %0.2f ns after pexc's edge", $realtime - pexc_edge));
+  end
+  always @(posedge pexc or negedge pexc or d) if (checking) begin
+    #(SETTLE + 0.5);
+    if ($realtime - d_edge >= SETTLE && $realtime - pexc_edge >= SETTLE) begin
+      expect_equal("dac1_h after its edge", dac1_h, pexc === 1'b1 ? d : ~d_held_model);
+      expect_equal("dac1_l after its edge", dac1_l, pexc === 1'b1 ? ~d : d_held_model);
+    end
+  end
+
+  // The wide-range pair also moves when the range changes in P1.
+  realtime wide_edge = -1.0e9;
+  always @(wide) wide_edge = $realtime;
+  always @(dac1w_h or dac1w_l) if (checking) begin
+    checks++;
+    if ($realtime - pexc_edge > 2 * SETTLE && $realtime - wide_edge > SETTLE
+        && !(pexc === 1'b1 && $realtime - d_edge <= 2 * SETTLE))
+      fail($sformatf("a wide-range DAC1 gate moved %0.2f ns after pexc's edge", $realtime - pexc_edge));
   end
 
   // REFERENCE MODEL
@@ -160,7 +207,7 @@ module logic_tb;
     if (phase == 2) wide_model = |range_sel;
     if (phase == 1) wide_before = wide_model;
   end
-  always @(posedge p4) d_at_p4 = d;
+  always @(posedge p4) d_at_p4 = d_held_model;
   always @(posedge dstb) if (checking && running) begin
     #5;
     expect_equal("dout at dstb", dout, dout_model);
@@ -206,12 +253,12 @@ module logic_tb;
       expect_equal("clr", clr, phase == 1 && (|range_sel) !== wide_before);
       expect_equal("dstb", dstb, phase == 1);
     end
-    expect_equal("dac1_h", dac1_h, pexc ~^ d);
-    expect_equal("dac1_l", dac1_l, pexc ^ d);
-    expect_equal("dac1w_h", dac1w_h, (pexc ~^ d) | !wide);
-    expect_equal("dac1w_l", dac1w_l, (pexc ^ d) | !wide);
-    expect_equal("dac2_h", dac2_h, p3 ~^ d);
-    expect_equal("dac2_l", dac2_l, p3 ^ d);
+    expect_equal("dac1_h", dac1_h, pexc ? d : ~d_held_model);
+    expect_equal("dac1_l", dac1_l, pexc ? ~d : d_held_model);
+    expect_equal("dac1w_h", dac1w_h, (pexc ? d : ~d_held_model) | !wide);
+    expect_equal("dac1w_l", dac1w_l, (pexc ? ~d : d_held_model) | !wide);
+    expect_equal("dac2_h", dac2_h, p3 ~^ d_held_model);
+    expect_equal("dac2_l", dac2_l, p3 ^ d_held_model);
   end
 
   // RESET RELEASE
@@ -278,7 +325,16 @@ module logic_tb;
 
     $display("checks = %0d", checks);
     $display("periods_run = %0d", periods_run);
+    $display("pexc_lead_min_ns = %0.2f", pexc_lead_min);
     $display("failures = %0d", failures);
     $finish;
   end
+endmodule
+
+// RC gap delay cell, about 3.5 ns as transistors
+module gap_delay (
+  input  wire mclk,
+  output wire mclk_late
+);
+  assign #(logic_tb.GAP_DELAY) mclk_late = mclk;
 endmodule

@@ -58,7 +58,7 @@ cdstb dstb 0 2p
 
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(p1) v(p2) v(p3) v(p4) v(cr1) v(cs1)
+save v(vdd) i(vdd) v(p1) v(p2) v(p3) v(p4) v(pexc) v(cr1) v(cs1)
 tran 1n 12u 0 2n
 meas tran supply find v(vdd) at=1u
 let half = supply/2
@@ -82,6 +82,16 @@ let gaps[2] = 1e9*(r4a - f3a)
 let gaps[3] = 1e9*(r1b - f4a)
 let gaps[4] = 1e9*(r2b - f1b)
 
+* EXCITATION LEAD
+* pexc must rise about a gap delay after P1, once the front end has isolated Cint1
+meas tran r1c when v(p1)=$&half rise=2
+meas tran exc_rise_b when v(pexc)=$&half rise=1
+meas tran exc_rise_c when v(pexc)=$&half rise=2
+let leads = 1e9*vector(2)
+let leads[0] = 1e9*(exc_rise_b - r1b)
+let leads[1] = 1e9*(exc_rise_c - r1c)
+let exc_lead_ns = vecmin(leads)
+
 * CMFB1 pair in reset
 meas tran cr1_fall when v(cr1)=$&half fall=1
 meas tran cs1_rise when v(cs1)=$&half rise=1
@@ -95,5 +105,6 @@ echo "reset_gap_ns = $&reset_gap_ns"
 echo "logic_current_ua = $&logic_current_ua"
 echo "gap_max_ns = $&gap_max_ns"
 echo "gap_min_ns = $&gap_min_ns"
+echo "exc_lead_ns = $&exc_lead_ns"
 .endc
 .end

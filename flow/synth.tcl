@@ -8,6 +8,7 @@ file mkdir [file dirname $output]
 
 # READ
 read_liberty -lib $liberty
+read_verilog -sv -lib [file join $root rtl gap_delay.sv]
 foreach source {phasegen range_control output_control catrac_logic} {
     read_verilog -sv [file join $root rtl $source.sv]
 }

@@ -15,24 +15,38 @@ module output_control (
   logic reset_refresh, reset_sample;
   logic dout_held;
   logic pexc_b;
+  logic p1_late, excitation_enable;
+  logic d_held, d_held_b;   // the decision that DAC1, DAC2 and DOUT use in a cycle
 
   // EXCITATION
-  // pexc is P1 held on through the gap after it, so the excitation and DAC1 step
-  // once the autozero switches are open, at the start of P2, and step back once
-  // P1 has isolated Cint1. A NOR latch set by P1 and reset by P2 has no data race
-  // at either edge.
-  sky130_fd_sc_hd__nor2_1 excitation_set   (.A(p1), .B(pexc), .Y(pexc_b));
-  sky130_fd_sc_hd__nor2_1 excitation_reset (.A(p2), .B(pexc_b), .Y(pexc));
+  // pexc rises one RC gap delay after P1, once the front end has opened the
+  // isolation switch and closed the autozero, and falls at the rise of P2, once
+  // the autozero is open again. The excitation and DAC1 therefore return only
+  // with Cint1 isolated and step only with the autozero open. A NOR latch set by
+  // P1 and its delayed copy and reset by P2 has no data race at either edge. In
+  // reset pexc follows P1 at once.
+  gap_delay excitation_delay (.mclk(p1), .mclk_late(p1_late));
+  sky130_fd_sc_hd__nand2b_1 excitation_gate  (.A_N(p1_late), .B(run), .Y(excitation_enable));
+  sky130_fd_sc_hd__a21oi_1  excitation_set   (.A1(p1), .A2(excitation_enable), .B1(pexc), .Y(pexc_b));
+  sky130_fd_sc_hd__nor2_1   excitation_reset (.A(p2), .B(pexc_b), .Y(pexc));
+
+  // DECISION
+  // The comparator's decision moves d a few ns after P1 rises, close to pexc, so
+  // d is taken only while pexc is high and held from its fall to the next P1.
+  sky130_fd_sc_hd__dlxbp_1 decision_hold (.D(d), .GATE(pexc), .Q(d_held), .Q_N(d_held_b));
 
   // DAC CONTROL
   // For d = 1 side P of DAC1 sits on VREFP in P1 and steps to VREFN after it; d = 0
-  // steps the other way. DAC2 steps at the end of P3, while int2's sampling plates
-  // float, so P4 takes its charge.
-  assign dac1_h = pexc ~^ d;
-  assign dac1_l = ~dac1_h;
+  // steps the other way. The plates follow d itself only while pexc is high and the
+  // held decision otherwise, so they move at pexc's rise, or later if d is late,
+  // and once at its fall, whenever d moves. Both muxes keep d off the plates while
+  // pexc is low, where an XNOR would let a moving d through. DAC2 steps at the end
+  // of P3, while int2's sampling plates float, so P4 takes its charge.
+  sky130_fd_sc_hd__mux2_1  dac1_high (.A0(d_held_b), .A1(d), .S(pexc), .X(dac1_h));
+  sky130_fd_sc_hd__mux2i_1 dac1_low  (.A0(d_held_b), .A1(d), .S(pexc), .Y(dac1_l));
   assign dac1w_h = dac1_h | ~wide;     // units 2 to 4 rest on VREFN in the narrow range
   assign dac1w_l = dac1_l | ~wide;
-  assign dac2_h = p3 ~^ d;
+  assign dac2_h = p3 ~^ d_held;
   assign dac2_l = ~dac2_h;
 
   // CMFB REFRESH
@@ -47,11 +61,11 @@ module output_control (
   assign cs2 = p4 | reset_sample;
 
   // BITSTREAM
-  // d is stable from its decision in P1 to the next P1, so a latch open in P4 takes it.
-  // Both pins get their own drivers, which keeps the pin loads off P1.
+  // DOUT takes the held decision in P4, the one that DAC1 stepped on in P2. Both
+  // pins get their own drivers, which keeps the pin loads off P1.
   always_latch
     if (!rst_n)  dout_held <= 1'b0;
-    else if (p4) dout_held <= d;
+    else if (p4) dout_held <= d_held;
 
   sky130_fd_sc_hd__buf_4 bitstream (.A(dout_held), .X(dout));
   sky130_fd_sc_hd__buf_4 strobe    (.A(p1), .X(dstb));

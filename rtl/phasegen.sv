@@ -7,6 +7,7 @@ module phasegen (
   output logic run           // high once reset has been released at a falling MCLK edge
 );
   logic [1:0] state;         // Johnson code 00 01 11 10 for P1 to P4
+  logic [1:0] upcoming;      // state as the last falling MCLK edge found it
   logic mclk_buffered;
   logic open;                // low in the gap after each rising MCLK edge
   logic hold_p1e;            // low in the second half of a running P1
@@ -20,12 +21,19 @@ module phasegen (
 
   // PHASE COUNTER
   // Clocked one buffer after MCLK, so the mask has closed every phase before
-  // the state moves.
+  // the state moves. The next state is taken at the falling edge, half a period
+  // ahead, so the counter's inputs stand still across the rising edge. A long
+  // first time step of the simulator across that edge, which can let a flop's
+  // output race through to its own input, then cannot move the counter twice.
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(mclk), .X(mclk_buffered));
+
+  always_ff @(negedge mclk_buffered or negedge run)
+    if (!run) upcoming <= 2'b00;
+    else      upcoming <= state;
 
   always_ff @(posedge mclk_buffered or negedge run)
     if (!run) state <= 2'b00;
-    else      state <= {state[0], ~state[1]};
+    else      state <= {upcoming[0], ~upcoming[1]};
 
   // GAP MASK
   // The gap lasts from the rising MCLK edge to the same edge through the RC

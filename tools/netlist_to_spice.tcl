@@ -6,7 +6,7 @@
 
 set ports {mclk mclk_late rst_n range_sel0 range_sel1 d p1 p1e p2 p3 p3e p4 pexc dac1_h dac1_l dac1w_h dac1w_l
     dac2_h dac2_l wide clr cr1 cs1 cr2 cs2 dout dstb}
-set supplies {VPWR vdd VPB vdd VGND vss VNB vss}
+set supplies {VPWR vdd VPB vdd VGND vss VNB vss vdd vdd vss vss}
 
 proc fail {message} { puts stderr "netlist_to_spice: $message"; exit 1 }
 
@@ -15,6 +15,8 @@ lassign $argv source target
 set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 
 # KIT PIN ORDER AND BODIES
+# The RC gap delay is a hand-drawn cell of cells/gap_delay.spice, not a kit cell.
+set pin_order(gap_delay) {mclk mclk_late vdd vss}
 set fd [open $kit]
 set current ""
 while {[gets $fd line] >= 0} {
@@ -64,6 +66,12 @@ foreach statement $statements {
             dict set connections $pin [string trim $net]
         }
         lappend instances [list $cell [net_name $name] $connections]
+    } elseif {[regexp {^gap_delay\s+(\\\S+|\S+)\s*\((.*)\)$} $statement -> name body]} {
+        set connections [dict create]
+        foreach {-> pin net} [regexp -all -inline {\.(\w+)\s*\(([^()]*)\)} $body] {
+            dict set connections $pin [string trim $net]
+        }
+        lappend instances [list gap_delay [net_name $name] $connections]
     } elseif {![regexp {^(module|endmodule|wire)\y} $statement]} {
         fail "unexpected statement: $statement"
     }
@@ -103,6 +111,10 @@ foreach instance $instances {
         } else {
             lappend nodes "unconnected_${name}_$pin"
         }
+    }
+    if {$cell eq "gap_delay"} {
+        lappend lines "X$name [join $nodes] gap_delay"
+        continue
     }
     lappend lines "X$name [join $nodes] junction_$cell"
     set used($cell) 1
