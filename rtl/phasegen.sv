@@ -7,7 +7,7 @@ module phasegen (
   output logic run           // high once reset has been released at a falling MCLK edge
 );
   logic [1:0] state;         // Johnson code 00 01 11 10 for P1 to P4
-  logic [1:0] upcoming;      // state as the last falling MCLK edge found it
+  logic [1:0] upcoming;      // state as the last fall of the late MCLK found it
   logic mclk_buffered;
   logic open;                // low in the gap after each rising MCLK edge
   logic hold_p1e;            // low in the second half of a running P1
@@ -21,13 +21,14 @@ module phasegen (
 
   // PHASE COUNTER
   // Clocked one buffer after MCLK, so the mask has closed every phase before
-  // the state moves. The next state is taken at the falling edge, half a period
-  // ahead, so the counter's inputs stand still across the rising edge. A long
-  // first time step of the simulator across that edge, which can let a flop's
-  // output race through to its own input, then cannot move the counter twice.
+  // the state moves. The state is copied at the fall of the late MCLK, a gap
+  // delay after the falling edge, and the next state is decoded from that copy,
+  // so the counter's inputs stand still across both MCLK edges. A long first
+  // time step of the simulator across an edge, which can let a flop's output
+  // race through to its own input, then cannot move the counter twice.
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(mclk), .X(mclk_buffered));
 
-  always_ff @(negedge mclk_buffered or negedge run)
+  always_ff @(negedge mclk_late or negedge run)
     if (!run) upcoming <= 2'b00;
     else      upcoming <= state;
 
