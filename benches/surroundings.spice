@@ -42,14 +42,6 @@ rtrim0 trim0_src trim0_pin 1k
 cpin_mclk mclk_pin 0 2p
 cpin_rst rst_pin 0 2p
 
-* Breakpoints early in every rising MCLK ramp. After the breakpoint at the start of a
-* ramp ngspice sometimes skips its usual cut of the step, and one step of about 0.2 ns
-* across the start of the ramp can then move the phase counter twice. This source only
-* drives a resistor; its corners hold the first steps of each rising ramp short.
-vramp_steps ramp_steps 0 pwl(0 0 0.5u 0 0.50002u 1 0.50005u 0 0.5001u 1 0.5002u 0 0.5003u 1 0.5004u 0
-+ 0.5005u 1 0.5006u 0 1u 0) r=0
-rramp_steps ramp_steps 0 1meg
-
 * SENSOR
 vacc acc 0 {accel}
 xsensor exc_pin inp_pin inn_pin acc dcap 0 sensor
