@@ -37,11 +37,11 @@ module output_control (
 
   // DAC CONTROL
   // For d = 1 side P of DAC1 sits on VREFP in P1 and steps to VREFN after it; d = 0
-  // steps the other way. The plates follow d itself only while pexc is high and the
-  // held decision otherwise, so they move at pexc's rise, or later if d is late,
-  // and once at its fall, whenever d moves. Both muxes keep d off the plates while
-  // pexc is low, where an XNOR would let a moving d through. DAC2 steps at the end
-  // of P3, while int2's sampling plates float, so P4 takes its charge.
+  // steps the other way. The plates follow d only while pexc is high and the held
+  // decision otherwise, so they move at pexc's rise (again if a late d moves then)
+  // and once at its fall. A d that moves while pexc is low reaches no plate, which
+  // an XNOR of pexc and d would let through. DAC2 steps at the end of P3, while
+  // int2's sampling plates float, so P4 takes its charge.
   sky130_fd_sc_hd__mux2_1  dac1_high (.A0(d_held_b), .A1(d), .S(pexc), .X(dac1_h));
   sky130_fd_sc_hd__mux2i_1 dac1_low  (.A0(d_held_b), .A1(d), .S(pexc), .Y(dac1_l));
   assign dac1w_h = dac1_h | ~wide;     // units 2 to 4 rest on VREFN in the narrow range

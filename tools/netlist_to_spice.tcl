@@ -60,18 +60,12 @@ foreach statement $statements {
         lappend found_ports [net_name $name]
     } elseif {[regexp {^assign\s+(.+?)\s*=\s*(.+)$} $statement -> left right]} {
         lappend aliases [net_name $left] [net_name $right]
-    } elseif {[regexp {^(sky130_fd_sc_hd__\w+)\s+(\\\S+|\S+)\s*\((.*)\)$} $statement -> cell name body]} {
+    } elseif {[regexp {^(sky130_fd_sc_hd__\w+|gap_delay)\s+(\\\S+|\S+)\s*\((.*)\)$} $statement -> cell name body]} {
         set connections [dict create]
         foreach {-> pin net} [regexp -all -inline {\.(\w+)\s*\(([^()]*)\)} $body] {
             dict set connections $pin [string trim $net]
         }
         lappend instances [list $cell [net_name $name] $connections]
-    } elseif {[regexp {^gap_delay\s+(\\\S+|\S+)\s*\((.*)\)$} $statement -> name body]} {
-        set connections [dict create]
-        foreach {-> pin net} [regexp -all -inline {\.(\w+)\s*\(([^()]*)\)} $body] {
-            dict set connections $pin [string trim $net]
-        }
-        lappend instances [list gap_delay [net_name $name] $connections]
     } elseif {![regexp {^(module|endmodule|wire)\y} $statement]} {
         fail "unexpected statement: $statement"
     }
