@@ -26,8 +26,8 @@ CATRAC front-end settling and input reset residue in the +-2 pF range, full-scal
 set num_threads=1
 save v(v1p) v(v1n) v(p1) v(p1e) v(p2) v(inp_pin) v(inn_pin) v(vcm_pin) v(dcap)
 
-* d turns 30 ns after the fourth P1 rise
-let t_turn = 32.53u
+* d_src turns in the P3 before the fourth P1 rise, where the comparator takes it
+let t_turn = 30.75u
 let polarity = 0
 let worst_settle = -1
 let worst_residue = -1
