@@ -8,7 +8,7 @@ Front-end loop stability: OTA1 differential, CMFB1 and ICMFB loops in P1 and P2
 .param vdd=1.8
 * OTA1 autozero switch, as a tgate width. It must match the front end. A tgate of
 * wn=5 is 50 kOhm at the slow corner when it passes 0.9 V, and leaves 32 degrees.
-.param az_wn=75
+.param az_wn=90
 * ICMFB switch widths, copied from the cell for its P1 loop, which is opened outside it
 .param zero_wn=20 cx_wn=2
 vsupply vdd 0 {vdd}
@@ -98,10 +98,11 @@ xhold_p ga_p sp sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
 xzero_p ga_p outp p1 p1_b vdd 0 tgate wn={az_wn}
 xint_p sp int_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_p sp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
-xrange_p intw_p int_p wide wide_b vdd 0 tgate_well wn=60 copies=8
+xrange_p intw_p int_p wide wide_b vdd 0 tgate wn=60 copies=8
 * the unused units float in the narrow range; a 1 TOhm resistor gives them a DC level
 rpark_p intw_p vcm 1e12
-xhold_out_p int_p outp p1_b p1 vdd 0 tgate_well wn=60 copies=2
+xhold_out_p int_p outp p1_b p1 vdd 0 tgate wn=60 copies=3
+xhold_dummy_p int_p int_p p1 p1_b vdd 0 tgate wn=30 copies=3
 ls_p sp vcm 1g
 lg_p ga_p outp 1g
 lint_p int_p int_x_p 1g
@@ -124,10 +125,11 @@ xhold_n ga_n sn sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=5
 xzero_n ga_n outn p1 p1_b vdd 0 tgate wn={az_wn}
 xint_n sn int_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 xintw_n sn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
-xrange_n intw_n int_n wide wide_b vdd 0 tgate_well wn=60 copies=8
+xrange_n intw_n int_n wide wide_b vdd 0 tgate wn=60 copies=8
 * the unused units float in the narrow range; a 1 TOhm resistor gives them a DC level
 rpark_n intw_n vcm 1e12
-xhold_out_n int_n outn p1_b p1 vdd 0 tgate_well wn=60 copies=2
+xhold_out_n int_n outn p1_b p1 vdd 0 tgate wn=60 copies=3
+xhold_dummy_n int_n int_n p1 p1_b vdd 0 tgate wn=30 copies=3
 ls_n sn vcm 1g
 lg_n ga_n outn 1g
 lint_n int_n int_x_n 1g
