@@ -137,8 +137,8 @@ xhold_p5_2 g_n inp sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xhold_p5_3 g_n inp sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xhold_p5_4 g_n inp sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 * autozero switch under 2 kOhm at the slow corner, where both devices pass 0.9 V
-* near threshold; it sits inside the unity-gain loop. 75/150 um was 2.03 kOhm at ss,
-* 1.7 V, -40 C.
+* near threshold; it sits inside the unity-gain loop. 90/180 um is 1.67 kOhm there
+* (ss, 1.7 V, -40 C), where 75/150 um was 2.0.
 xzero_p g_n outp zero_drive zero_b vdd vss tgate wn=90
 * Cint1 in four 6 pF units of four 1.5 pF each: unit 1 always, units 2 to 4 joined on
 * the output side in the wide range.
@@ -173,7 +173,9 @@ xrange_p intw_p int_p wide_drive wide_b vdd vss tgate wn=60 copies=8
 * stays on the vdd well: a well on the output followed the output's swing to the
 * autozero level and carried it onto the held plate through the drain junction.
 * Half-size dummies on the held plate take back the channel charge that the switch
-* leaves there when it opens, which depends on the held level.
+* leaves there when it opens, which depends on the held level. Note that near 1 V at
+* the slow corner this switch is about 2 kOhm, against about 0.4 kOhm for the 120/480 um
+* switch with its well on the output that it replaces.
 xhold_out_p int_p outp hold_drive hold_b vdd vss tgate wn=60 copies=3
 xhold_dummy_p int_p int_p hold_b hold_drive vdd vss tgate wn=30 copies=3
 * The clear has one P1 after a range change to bring about 24 pF to VCM: 60/120 um is
