@@ -174,7 +174,7 @@ xrange_p intw_p int_p wide_drive wide_b vdd vss tgate wn=60 copies=8
 * autozero level and carried it onto the held plate through the drain junction.
 * Half-size dummies on the held plate take back the channel charge that the switch
 * leaves there when it opens, which depends on the held level. Note that near 1 V at
-* the slow corner this switch is about 2 kOhm, against about 0.4 kOhm for the 120/480 um
+* the slow corner this switch is about 2 kOhm, against under 0.5 kOhm for the 120/480 um
 * switch with its well on the output that it replaces.
 xhold_out_p int_p outp hold_drive hold_b vdd vss tgate wn=60 copies=3
 xhold_dummy_p int_p int_p hold_b hold_drive vdd vss tgate wn=30 copies=3
