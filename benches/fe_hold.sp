@@ -23,7 +23,7 @@ rrange_step1 range_step range1_pin 1
 .control
 set num_threads=1
 save v(inp_pin) v(inn_pin) v(xfrontend.int_p) v(xfrontend.int_n) v(p1)
-save v(xfrontend.hold_drive) v(xfrontend.hold_b) v(xfrontend.zero_drive) v(xfrontend.zero_b) v(d)
+save v(xfrontend.p1_drive) v(xfrontend.p1_b) v(d)
 
 * d_src is low for the decisions at the release and at 24.5 and 28.5 us, high from
 * 32.5 to 52.5 us, and low again from 56.5 us.
@@ -63,10 +63,10 @@ set held_rise = 11
 * The switch edges at the second P1 rise, where d stays low, and d's rise after the
 * third, from the comparator's decision.
 let order_phase = v(p1)
-let hold_gate_n = v(xfrontend.hold_drive)
-let hold_gate_p = v(xfrontend.hold_b)
-let zero_gate_n = v(xfrontend.zero_drive)
-let zero_gate_p = v(xfrontend.zero_b)
+let hold_gate_n = v(xfrontend.p1_b)
+let hold_gate_p = v(xfrontend.p1_drive)
+let zero_gate_n = v(xfrontend.p1_drive)
+let zero_gate_p = v(xfrontend.p1_b)
 let decision = v(d)
 let order_level = d_level
 set order_rise = 2

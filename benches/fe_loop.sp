@@ -101,8 +101,7 @@ xintw_p sp intw_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
 xrange_p intw_p int_p wide wide_b vdd 0 tgate wn=60 copies=8
 * the unused units float in the narrow range; a 1 TOhm resistor gives them a DC level
 rpark_p intw_p vcm 1e12
-xhold_out_p int_p outp p1_b p1 vdd 0 tgate wn=60 copies=3
-xhold_dummy_p int_p int_p p1 p1_b vdd 0 tgate wn=30 copies=3
+xhold_out_p int_p outp p1_b p1 vdd 0 tgate_well wn=60 copies=2
 ls_p sp vcm 1g
 lg_p ga_p outp 1g
 lint_p int_p int_x_p 1g
@@ -128,8 +127,7 @@ xintw_n sn intw_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 m=3
 xrange_n intw_n int_n wide wide_b vdd 0 tgate wn=60 copies=8
 * the unused units float in the narrow range; a 1 TOhm resistor gives them a DC level
 rpark_n intw_n vcm 1e12
-xhold_out_n int_n outn p1_b p1 vdd 0 tgate wn=60 copies=3
-xhold_dummy_n int_n int_n p1 p1_b vdd 0 tgate wn=30 copies=3
+xhold_out_n int_n outn p1_b p1 vdd 0 tgate_well wn=60 copies=2
 ls_n sn vcm 1g
 lg_n ga_n outn 1g
 lint_n int_n int_x_n 1g

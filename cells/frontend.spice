@@ -6,19 +6,12 @@
 
 * CONTROL COMPLEMENTS
 * The logic's lines are buffered here, which keeps the wide switches' gates off them.
-xinv_p1 p1 p1_n vdd vss inverter wn=4
-
-* P1 EDGE ORDER
-* Cint1 holds the loop's state while it is isolated, so the isolation and the
-* autozero never overlap. Each side's request waits for the other's last drive stage:
-* the isolation opens fully before the autozero closes at the start of P1, and closes
-* only after the autozero has fully opened at its end.
-xnor_hold p1 zero_drive hold_request vdd vss nor2 wn=6
-xinv_hold hold_request hold_b vdd vss inverter wn=24
-xbuf_hold hold_b hold_drive vdd vss inverter wn=32
-xnor_zero p1_n hold_drive zero_request vdd vss nor2 wn=4
-xinv_zero zero_request zero_b vdd vss inverter wn=16
-xbuf_zero zero_b zero_drive vdd vss inverter wn=24
+* The last P1 stages are strong so that the isolation switches open and close in step
+* with the autozero switches.
+xinv_p1 p1 p1_n vdd vss inverter wn=2
+xbuf_p1 p1_n p1_buf vdd vss inverter wn=8
+xinv_p1_drive p1_buf p1_b vdd vss inverter wn=32
+xbuf_p1_drive p1_b p1_drive vdd vss inverter wn=32
 xinv_p1e p1e p1e_n vdd vss inverter wn=2
 xbuf_p1e p1e_n p1e_drive vdd vss inverter wn=8
 xinv_p1e_drive p1e_drive p1e_b vdd vss inverter wn=8
@@ -35,9 +28,9 @@ xcmfb outp outn cmc cmref vcm cr1 cs1 vdd vss cmfb
 
 * OTA1 LOAD IN P1
 * About 36 pF per side on the outputs in P1 only, 22 units of 30 um, to narrow the
-* autozero loop's noise bandwidth. Its driver follows the autozero's, so the load
-* leaves after the autozero has sampled.
-xinv_load zero_drive load_off vdd vss inverter wn=4
+* autozero loop's noise bandwidth. Its driver follows p1_drive, so the load leaves
+* after the autozero has sampled.
+xinv_load p1_drive load_off vdd vss inverter wn=4
 xbuf_load load_off load_on vdd vss inverter wn=4
 xswitch_load_p outp load_p load_on load_off vdd vss tgate wn=60
 xswitch_load_n outn load_n load_on load_off vdd vss tgate wn=60
@@ -139,7 +132,7 @@ xhold_p5_4 g_n inp sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 * autozero switch under 2 kOhm at the slow corner, where both devices pass 0.9 V
 * near threshold; it sits inside the unity-gain loop. 90/180 um is 1.67 kOhm there
 * (ss, 1.7 V, -40 C), where 75/150 um was 2.0.
-xzero_p g_n outp zero_drive zero_b vdd vss tgate wn=90
+xzero_p g_n outp p1_drive p1_b vdd vss tgate wn=90
 * Cint1 in four 6 pF units of four 1.5 pF each: unit 1 always, units 2 to 4 joined on
 * the output side in the wide range.
 * In the narrow range their output plates float, so they add only their bottom-plate
@@ -169,15 +162,10 @@ xintw_p4_4 inp intw_p sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 * float, and a well tied to int_p would clamp them through the drain junction, which
 * conducts at 105 C.
 xrange_p intw_p int_p wide_drive wide_b vdd vss tgate wn=60 copies=8
-* Isolation opens in P1 so Cint1 holds the state while the OTA autozeroes. Its PMOS
-* stays on the vdd well: a well on the output followed the output's swing to the
-* autozero level and carried it onto the held plate through the drain junction.
-* Half-size dummies on the held plate take back the channel charge that the switch
-* leaves there when it opens, which depends on the held level. Note that near 1 V at
-* the slow corner this switch is about 2 kOhm, against under 0.5 kOhm for the 120/480 um
-* switch with its well on the output that it replaces.
-xhold_out_p int_p outp hold_drive hold_b vdd vss tgate wn=60 copies=3
-xhold_dummy_p int_p int_p hold_b hold_drive vdd vss tgate wn=30 copies=3
+* Isolation opens in P1 so Cint1 holds the state while the OTA autozeroes. In P1 the
+* held plate sits up to 0.16 V above the output and forward-biases the PMOS drain into
+* its well, which at 105 C moves the held state by about 0.3% of v1 over the phase.
+xhold_out_p int_p outp p1_b p1_drive vdd vss tgate_well wn=60 copies=2
 * The clear has one P1 after a range change to bring about 24 pF to VCM: 60/120 um is
 * about 2.5 kOhm at the slow corner, a time constant of 0.15 us even at 2.5 times that.
 xclear_p int_p vcm clr_drive clr_b vdd vss tgate wn=60
@@ -221,7 +209,7 @@ xhold_n5_1 g_p inn sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xhold_n5_2 g_p inn sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xhold_n5_3 g_p inn sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xhold_n5_4 g_p inn sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
-xzero_n g_p outn zero_drive zero_b vdd vss tgate wn=90
+xzero_n g_p outn p1_drive p1_b vdd vss tgate wn=90
 xint_n_1 inn int_n sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xint_n_2 inn int_n sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xint_n_3 inn int_n sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
@@ -239,8 +227,7 @@ xintw_n4_2 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xintw_n4_3 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xintw_n4_4 inn intw_n sky130_fd_pr__cap_mim_m3_1 w=27.23 l=27.23
 xrange_n intw_n int_n wide_drive wide_b vdd vss tgate wn=60 copies=8
-xhold_out_n int_n outn hold_drive hold_b vdd vss tgate wn=60 copies=3
-xhold_dummy_n int_n int_n hold_b hold_drive vdd vss tgate wn=30 copies=3
+xhold_out_n int_n outn p1_b p1_drive vdd vss tgate_well wn=60 copies=2
 xclear_n int_n vcm clr_drive clr_b vdd vss tgate wn=60
 xcomp_n1_1 inn excb sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
 xcomp_n1_2 inn excb sky130_fd_pr__cap_mim_m3_1 w=24.16 l=24.16
@@ -268,6 +255,9 @@ cbp_int_n int_n vss 120f
 cbp_intw_p intw_p vss 360f
 cbp_intw_n intw_n vss 360f
 cbp_comp excb vss 760f
+* n-wells of the isolation PMOS
+cwell_outp outp vss 80f
+cwell_outn outn vss 80f
 * gate and output routing
 cw_gp g_p vss 50f
 cw_gn g_n vss 50f

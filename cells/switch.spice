@@ -20,11 +20,3 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={2*wn} l=0.15 ad={0.58*wn} as={0.58*
 xn a on b vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m={copies} ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp a onb b b sky130_fd_pr__pfet_01v8 w={ratio*wn} l=0.15 m={copies} ad={0.29*ratio*wn} as={0.29*ratio*wn} pd={2*(ratio*wn+0.29)} ps={2*(ratio*wn+0.29)}
 .ends tgate_well
-
-.subckt nor2 a b out vdd vss params: wn=0.5
-* series PMOS four times the NMOS width, so the rise matches the inverter's
-xn_a out a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xn_b out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp_a middle a vdd vdd sky130_fd_pr__pfet_01v8 w={4*wn} l=0.15 ad={1.16*wn} as={1.16*wn} pd={2*(4*wn+0.29)} ps={2*(4*wn+0.29)}
-xp_b out b middle vdd sky130_fd_pr__pfet_01v8 w={4*wn} l=0.15 ad={1.16*wn} as={1.16*wn} pd={2*(4*wn+0.29)} ps={2*(4*wn+0.29)}
-.ends nor2
