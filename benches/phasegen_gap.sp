@@ -87,10 +87,10 @@ let gaps[4] = 1e9*(r2b - f1b)
 meas tran r1c when v(p1)=$&half rise=2
 meas tran exc_rise_b when v(pexc)=$&half rise=1
 meas tran exc_rise_c when v(pexc)=$&half rise=2
-let leads = 1e9*vector(2)
-let leads[0] = 1e9*(exc_rise_b - r1b)
-let leads[1] = 1e9*(exc_rise_c - r1c)
-let exc_lead_ns = vecmin(leads)
+* the smaller lead in one expression, so that a missing edge leaves no figure
+let lead_b = 1e9*(exc_rise_b - r1b)
+let lead_c = 1e9*(exc_rise_c - r1c)
+let exc_lead_ns = (lead_b + lead_c - abs(lead_b - lead_c))/2
 
 * CMFB1 pair in reset
 meas tran cr1_fall when v(cr1)=$&half fall=1
