@@ -349,3 +349,87 @@ transistor-level runs added are at the end.
      - Each unit takes its own mismatch draw in rows ``offset`` and ``range_ratio``; the
        front-end rows run on these netlists. The layout that must match them is not
        drawn yet.
+   * - R5.1
+     - Cint1 lost 1.09% (tt) and 1.94% (slow) of its held state at every P1 edge
+       through the isolation switch, whose PMOS well follows the OTA output while the
+       output swings to the autozero level. A leak of the first integrator is a gain
+       error of about the same size.
+     - high
+     - The excitation and DAC1 now return one RC gap delay after P1 rises (4.3 ns at tt,
+       3.2 at fast, 7.2 at slow), after the isolation has opened and the reset has
+       closed. The switch itself is not mended: a vdd-well switch with half-size dummies
+       and break-before-make drives read -0.50, -0.75 and +2.00% and failed settling at
+       slow (0.041%), the well-tied switch opened before the autozero read -7.5%, and
+       isolation on the input side does not hold vc by construction (design failures
+       notes). The front end keeps its switch and its simultaneous P1 edges.
+     - Row ``held_state`` (bench ``fe_hold``), on the pending list: -1.16, -2.12 and
+       +0.18% at tt, slow and fast in the +-0.5 pF range (``signoff sim``,
+       2026-12-21). Its measurement lines have known-answer cases in
+       ``tests/held_change.test`` and the edge timing in ``tests/edge_order.test``.
+   * - R5.2
+     - DAC1 charge was 1.4% larger in the whole circuit than on its own bench. Its gates
+       were pexc XNOR d, and d moved within 0.3 ns of pexc, so the plates could move
+       before the isolation opened or glitch.
+     - high
+     - d is held by a latch open while pexc is high, and each DAC1 gate is a mux that
+       takes d while pexc is high and the held decision otherwise, so the plates move
+       once at each pexc edge whatever d's time. DOUT and DAC2 take the held decision.
+     - Row ``dac_in_situ`` (tt): 0.89% at the front end kept, 0.14% with the held-state
+       loss fitted as a third term, and -0.14% on the trial front end with the vdd-well
+       switch (``signoff sim``, 2026-12-21); on the pending list with the held state.
+       The fit has known-answer cases in ``tests/charge_fit.test``. The logic bench
+       checks the DAC1 edges.
+   * - R5.3
+     - The comparator offset ramp started at -18 mV, so an offset of +25 mV printed
+       -15.75 mV and passed the +-20 mV row.
+     - medium
+     - The ramp runs from -45 to +45 mV at 1 mV a decision, and the bench prints no
+       figure when d is high at the first counted decision or never rises.
+     - ``tests/comp_offset.test`` runs the same lines on an ideal clocked comparator at
+       +25 and -25 mV (+25.05 and -24.95 mV) and with the offset beyond either end of the
+       ramp (no figure). Row ``comparator_offset``: -6.98 to 8.02 mV over 10 samples at
+       tt (``signoff sim``, 2026-12-21).
+   * - R5.4
+     - The front-end benches moved d 30 ns after P1, so they never saw the race of R5.2.
+     - low
+     - The front-end benches take d from a comparator of their own clocked by P1, as in
+       the whole circuit. Its input is +-25 mV, so it decides 0.6 ns after P1 at fast,
+       where the whole circuit's comparator takes 0.6 to 2.4 ns at tt.
+     - Rows ``held_state``, ``settling``, ``summing_cm_step``, ``offset`` and ``noise``
+       run on these benches.
+   * - R5.5
+     - The 75/150 um autozero switch was 2.03 kOhm passing 0.9 V at ss, 1.7 V, -40 C,
+       against 2 kOhm.
+     - low
+     - 90/180 um, 1.67 kOhm there (a +-1 mV DC sweep at 0.9 V with the gates at 1.7 V
+       and 0 V).
+     - Rows ``stability_frontend`` and ``settling`` at slow.
+   * - R5.6
+     - The trim capacitors of bits 2 and 3 were single instances with m = 2 and m = 4,
+       so their units shared one mismatch draw.
+     - low
+     - Every trim unit is its own instance.
+     - Row ``range_ratio``: 3.9975 to 4.0003 over 10 samples at tt (``signoff sim``,
+       2026-12-21).
+   * - R5.7
+     - The whole circuit cost 0.92 of the first circuit's CPU a cycle on one machine
+       (0.78 side by side on this one), not 0.6.
+     - high
+     - The phase counter takes its next state from a copy made at the fall of the late
+       MCLK, so its inputs stand still across both MCLK edges and the breakpoint
+       source in the MCLK ramps is gone (769 points a cycle against 905). The repairs
+       of R5.1 and R5.2 added 107 MOSFETs to the logic, and the ratio is 0.81.
+     - ``make cycle-time`` side by side with the first circuit (288.3 s against 355.0 s,
+       2026-12-21); ``ci_time`` on the pending list.
+   * - X1
+     - At ff, 1.7 V, 105 C, a crossing of the specified ranges that no locked corner
+       covers, OTA1's PMOS cascode bias fell to 0.09 V, the cascodes went into triode
+       at the high output, and the gain over +-0.5 V differential was 52.6 dB (55.1 dB
+       at ss, 1.7 V, 105 C).
+     - medium
+     - The PMOS bias diode is 2/4 instead of 1/4. The gain is now 76.2 dB or more at the
+       three locked corners and 71.1 dB or more at every crossing run but ff, 1.7 V,
+       105 C, where it is 64.6 dB over +-0.5 V and 73.2 dB over the +-0.35 V that v1
+       reaches.
+     - ``ota_gain`` at the crossings (``signoff sim`` of a configuration outside CI,
+       2026-12-21); the remaining miss is on the pending list as ``crossed_ota1_gain``.

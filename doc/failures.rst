@@ -81,6 +81,30 @@ Front end and integrators
   state by -2.4% of v1 at the P1 edge at fast. The tied well is kept for now. These
   figures are from diagnostic copies of the settling benches that also saved the Cint1
   nodes (signoff sim, 2026-12-20); no row judges the held state yet.
+- **The held state still moved with the isolation switch on the vdd well (open).**
+  A plain 180/360 um tgate with its PMOS well on vdd, half-size dummies on the held
+  plate, and a break-before-make pair of NOR gates between the isolation and the
+  autozero drives moved the held state by -0.50% (tt), -0.75% (slow) and +2.00%
+  (fast) over P1. Its channel charge depends on the held level, and one dummy size
+  over-cancels at tt and slow and under-cancels at fast (without dummies +2.2% at
+  tt). Near 1 V at slow the switch is about 2 kOhm, against under 0.5 kOhm for the
+  well-tied 120/480 um switch, and settling at slow read 0.041%, against 0.0048%
+  with the old switch on the same bench. The old switch and its simultaneous P1
+  edges were kept (``signoff sim`` of ``fe_hold`` and ``fe_settle``, 2026-12-21).
+- **The well-tied isolation switch opened before the autozero made the leak worse.**
+  With the isolation fully open before the autozero closes, the whole swing of the
+  output to the autozero level reaches the held plate through the drain junction on
+  the tied well: -7.5% at tt and -5.6% at slow. Not kept.
+- **Isolating Cint1 on the input side does not hold vc.** With the switch between
+  the summing node and Cint1, the floating plate carries about 1.3 pF of bottom plate
+  and switch, so vc moved by 23% over P1, though reversibly. Not pursued.
+- **OTA1 lost its PMOS cascodes at ff, 1.7 V, 105 C (partly open).** Run at crossings
+  of the specified ranges outside the locked corners, OTA1's gain over +-0.5 V
+  differential output read 52.6 dB there and 55.1 dB at ss, 1.7 V, 105 C. The 1/4
+  PMOS diode that sets the cascode gates carried its sink current at about 1.6 V of
+  gate drive and pulled vbpc to 0.09 V. A 2/4 diode gives 64.6 dB at ff, 1.7 V, 105 C
+  (73.2 dB over +-0.35 V) and at least 71.1 dB at the other crossings; 4/4 and wider
+  starved the current sources (``signoff sim`` of ``ota_gain``, 2026-12-21).
 - **The range clear could not clear.** The clear switches were 2/4 um, about 130 kOhm
   at slow, against 24 pF, a time constant of about 3 us for a clear that lasts one P1.
   They are now 60/120 um with a buffered gate.
@@ -257,6 +281,18 @@ Logic
 - **pexc fell with P1.** A latch with P1 as data and P1 or P2 as enable lost the race
   at the end of P1. pexc is now a NOR latch set by P1 and reset by P2.
 
+- **pexc raced the isolation and DAC1 raced d.** pexc rose one gate after P1, so
+  EXC and DAC1 returned while the isolation was still opening, and the DAC1 gates,
+  pexc XNOR d, moved again when d arrived 0.3 ns later. pexc now rises one RC gap delay
+  after P1 (a second gap delay cell fed from P1), and DAC1 takes d through muxes and a
+  latch held from pexc's fall. In the whole circuit the DAC1 charge came within 0.14%
+  of the trim search's once the held-state loss was fitted apart
+  (``dac_in_situ``, 2026-12-21).
+- **A counter copy taken at the falling MCLK edge still raced there.** The first
+  counter without the ramp breakpoints copied its state at the fall of MCLK itself,
+  which left the same long-first-step race at that edge. The copy is now taken at the
+  fall of the late MCLK.
+
 Simulation
 ----------
 
@@ -407,3 +443,18 @@ Simulation
   as an unknown subcircuit. The ``.lib`` line now sits in each plain deck itself.
 - **Timestep too small at the first MCLK edge.** The same ddt() sources stopped the
   whole circuit at 0.5 us; the rewrite above also cured this.
+- **The logic's repairs cost what the breakpoints saved.** Without the breakpoint
+  source in the MCLK ramps the whole circuit takes 769 points a cycle against 905,
+  but the decision latch, the DAC1 muxes, the excitation delay and the counter's copy
+  flops took the logic from 349 to 456 MOSFETs, and each point costs about 21% more.
+  Side by side with the first circuit (commit c3b17c7) on this machine, 8-cycle runs
+  gave these ratios (2026-12-21):
+
+  - 0.776, the circuit before these repairs, with the breakpoints (254.2 s, 7833
+    points, against 327.6 s);
+  - 0.800, the repaired logic with its first counter and no breakpoints (250.2 s,
+    6660 points, against 312.7 s);
+  - 0.812, the kept logic (``make cycle-time``, 288.3 s, 6624 points, against 355.0 s).
+
+  The target of 0.6 is missed; ``ci_time`` carries the figure.
+

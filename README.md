@@ -72,7 +72,7 @@ the pending list, so the run ended SIGNOFF FAIL; the row is on the pending list 
 | OTA1 gain over +-0.5 V differential output | at least 70 dB | 70.07 dB | fast (75.8 tt, 80.6 slow) | schematic |
 | OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.2 dB | slow | schematic |
 | OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.45 mS, 68.8 dB | fast | schematic |
-| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -5.2 to 8.3 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow | schematic |
+| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow | schematic |
 | EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow | schematic |
 | Logic bench failures | 0 | 0 | RTL and mapped netlist | Icarus |
 | Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.073 slow) | schematic |
@@ -94,34 +94,25 @@ up to 2.4 %FS either way and has not been checked against a known answer.
 
 ## Simulation cost
 
-The whole circuit is 733 MOSFETs (818 counting parallel copies), 359 of them in kit
-cells (the logic and the two buffers of its gap delay), and every capacitor of the front
-end is an array of MIM units. Its records run at reltol=1e-4 and trtol=20 with device
-bypass. Side by side with commit e77d60c on this machine (ngspice on
-`benches/cycle_time.sp`, three runs at a time, 2026-12-20), the DAC1 trim and the junction
-estimate of the logic took 89.1 s of transient for eight cycles against 80.5 s, and 7325
-time points against 7059: 11% more. That was before the front-end and integrator changes
-of the same day (larger switches and their drivers, the OTA1 load of P1, and the unit
-arrays), which were not timed on their own. The ratio to the first circuit (commit
-c3b17c7) was last measured at 0.49 and 0.58 before these changes.
+The logic sets the whole circuit's time step. Its phase counter takes the next state
+from a copy made at the fall of the late MCLK, so the counter's inputs stand still
+across both MCLK edges and the bench surroundings need no breakpoints in the MCLK
+ramps: the whole circuit takes about 770 time points a cycle, against 905 with them.
+The edge-order and DAC1 repairs (the excitation delay, the decision latch and the DAC1
+muxes) and the counter's copy flops took the logic from 349 to 456 MOSFETs as the kit's
+transistors, and each point costs about a fifth more. The records run at reltol=1e-4
+and trtol=20 with device bypass.
 
-Looser tolerances were tried and not kept (see the design failures notes). With two
-extra breakpoints in every MCLK ramp the kit-cell logic keeps its phase sequence even at
-reltol=1e-3, which costs 0.45 of the first circuit (0.33 with bypass), but the offset
-bench then moves by up to 26 fF (12 fF with bypass), and trtol=40 already moves it by
-1.6 fF. Backward Euler keeps the charge at reltol=1e-3 but costs 0.72. The records'
-own setting has converged: trtol=7, and reltol=3e-5, move the offset samples by at most
-0.05 fF.
+Side by side with the first circuit (commit c3b17c7) on this machine, `make
+cycle-time` took 288.3 s of transient for eight cycles against 355.0 s, 6624 time points
+against 7282 (2026-12-21): **0.81 of the first circuit's CPU a cycle**, against the
+plan's 0.6. Before these repairs the same comparison gave 0.78. Looser tolerances were
+tried before and not kept, because they moved the first integrator's charge (design
+failures notes, Simulation). The miss is on the pending list as `ci_time`.
 
-The clean-clone run of commit 8741245 started its agreement records 13 minutes in,
-after the 30 offset samples (11 minutes, against 4 before the front-end changes) and
-the benches of the other locked rows: signoff started the runs in the order of the
-locked rows, not of the benches in `signoff/catrac.toml`. Its 64-cycle records took 23
-to 26 minutes each beside seven other runs, against about 15 before the front-end
-changes. The two records of 256 bits took about 75 minutes, and the whole run about
-90 minutes on 8 cores of this machine. That is three times the 30 minutes aimed at and
-close to the agreement bench's 100-minute limit, and on a machine four times slower the
-run cannot end within CI's 120 minutes. The miss is on the pending list.
+CI's wall time is the two 256-cycle agreement records, which signoff starts first
+because the locked limits list the main-function rows first. The figures of the last
+clean-clone run are given under Results.
 
 ## Using it
 
