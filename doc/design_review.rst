@@ -433,3 +433,55 @@ transistor-level runs added are at the end.
        reaches.
      - ``ota_gain`` at the crossings (``signoff sim`` of a configuration outside CI,
        2026-12-21); the remaining miss is on the pending list as ``crossed_ota1_gain``.
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once, outside CI, at six crossings of the specified
+ranges that the locked corners do not cover: ss at 1.7 V and -40 C with low resistors
+and capacitors, ff at 1.7 V and 105 C with low and with high passives, ss at 1.7 V and
+105 C with high passives, sf at 1.7 V and -40 C with high passives, and fs at 1.9 V and
+105 C with low passives (``signoff sim`` of a configuration kept outside the project,
+2026-12-21). The locked corners are unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Bench
+     - Worst figure over the six crossings
+     - Run on
+   * - ``comp_decide``
+     - 1.67 ns decision at 1 mV (ss, -40 C), no wrong decision
+     - commit a85d2ea
+   * - ``bias_start``
+     - 0.41 us; the OTA1 bias current spans 8.20 to 13.15 uA against 10.38 uA at tt,
+       -21% and +27%, outside the plan's +-20%, because the resistor corner sets the
+       constant-gm current (listed, no row)
+     - commit a85d2ea
+   * - ``exc_settle``
+     - 27.1 ns (sf, -40 C)
+     - commit a85d2ea
+   * - ``ota_gain``
+     - 64.6 dB over +-0.5 V at ff, 1.7 V, 105 C after the bias diode fix (X1 above);
+       OTA1 draws 335 uA at ss, -40 C with low resistors, over the plan's 300 uA
+     - commit a85d2ea
+   * - ``int2_gain``
+     - 0.50003 to 0.50033
+     - commit a85d2ea, before the logic's edge-order changes
+   * - ``trim_search``
+     - codes 2 and 13, none at an end of the range
+     - commit 2e9cf93
+   * - ``fe_loop``
+     - 66.2 degrees (ss, -40 C, low passives)
+     - the tree of commit 7dcc3fa
+   * - ``phasegen_gap``
+     - gaps 2.82 to 5.60 ns, excitation lead at least 3.59 ns
+     - the tree of commit 7dcc3fa
+   * - ``fe_cm``
+     - 0.10 mV, run at the ss, -40 C, low-passive and the ff, 1.7 V, 105 C, low-passive
+       crossings only
+     - the tree of commit 7dcc3fa
+
+The settling, noise, offset, held-state and range-ratio benches, and the whole-circuit
+records, were not run at the crossings.
