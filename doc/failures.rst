@@ -457,4 +457,10 @@ Simulation
   - 0.812, the kept logic (``make cycle-time``, 288.3 s, 6624 points, against 355.0 s).
 
   The target of 0.6 is missed; ``ci_time`` carries the figure.
+- **The settling bench ran out of time at slow on a loaded machine.** A ``signoff sim``
+  of ``fe_settle`` at slow, beside a CI run and two other runs (eleven ngspice runs on
+  eight cores), took 19 minutes for its first polarity and had not finished the second
+  after signoff's default of 30 minutes. Its first polarity read 0.0031% there, with the
+  kept front end. ``fe_settle`` and ``fe_hold``, which runs 65.6 us, now have 60
+  minutes each (2026-12-21).
 
