@@ -41,44 +41,57 @@ v1 in P3 and integrates it with DAC2 in P4, when DOUT is updated.
 ## Results
 
 Every figure below is from the schematic, simulated as transistors with the kit's
-models, junction areas and estimated wire loads, by `bash .ci/run` (which ends in
-`signoff run signoff/catrac.toml`) on a clean clone of commit 8741245, on this machine
-on 2026-12-20, and read from that run's logs. The kit's logic cells carry estimated
-junction areas (design review table, R3.12). None comes from an extracted layout or from
-the model, because neither exists yet, although the noise and settling rows ask for the
-extracted front end. The figures below are read from the run's logs. Its agreement records finished after
-about 85 minutes and missed function_typical (2.60 %FS against 2), which was not on
-the pending list, so the run ended SIGNOFF FAIL; the row is on the pending list now.
+models, junction areas and estimated wire loads. None comes from an extracted layout or
+from the model, because neither exists yet, although the noise and settling rows ask for
+the extracted front end. The kit's logic cells carry estimated junction areas (design
+review table, R3.12). Each figure names its run:
+
+- run A: `bash .ci/run` on a clean clone of commit 8741245, 2026-12-20, on a faster
+  machine, read from its logs. It ended SIGNOFF FAIL on function_typical (2.60 %FS).
+- run B: `bash .ci/run` on a clean clone of commit e56d130, 2026-12-21, on this 2.0 GHz
+  Xeon machine, read from its logs as far as it had gone after 81 minutes. It had not
+  ended. Its half-scale record at tt ended just inside the bench's 80 minutes, and those
+  at slow and fast were stopped there with no figure: at about 47 s of CPU a cycle
+  beside the other runs, an 86-cycle record takes about 80 minutes here, and the
+  256-cycle records would take over three hours (see Simulation cost).
+- `signoff sim` of one bench on 2026-12-21, at the commit given in the design review
+  table.
+
+The circuit changed between runs A and B (the logic's edge order and DAC1 muxes, the
+autozero switch, the OTA's cascode bias and the DAC1 trim units), so a figure of run A
+is not a figure of the present circuit.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.85 aF/rtHz | fast (4.31 tt, 4.01 slow) | schematic; the row wants the extracted front end |
-| Noise at typical (stretch) | at most 3 aF/rtHz | 4.31 aF/rtHz (missed) | tt | schematic |
-| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.85 aF/rtHz (missed) | fast | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -7.93 fF (mean -4.17, sigma 1.26) | tt, 30 samples | schematic |
-| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9941 to 4.0008 | 10 samples a corner | schematic |
-| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow) | schematic; the row wants the extracted front end |
-| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow | schematic |
-| int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast) | schematic |
-| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples | schematic |
-| Power, whole circuit with excitation | at most 1.4 mW | 0.888 mW | tt | schematic |
-| Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | tt and slow (0.19 fast); corrected 4.88, 3.67, 0.72 | schematic |
-| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 5.31 %FS | slow (0.95 fast); corrected 6.40, 1.34 | schematic |
-| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt | schematic |
-| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast) | schematic |
-| int2 loop phase margin | at least 60 deg | 71.9 deg | fast (72.0 tt, 72.2 slow) | schematic |
-| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast) | schematic |
-| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.20%, +0.84%, -0.96%) | schematic |
-| OTA1 gain over +-0.5 V differential output | at least 70 dB | 70.07 dB | fast (75.8 tt, 80.6 slow) | schematic |
-| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.2 dB | slow | schematic |
-| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.45 mS, 68.8 dB | fast | schematic |
-| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow | schematic |
-| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow | schematic |
-| Logic bench failures | 0 | 0 | RTL and mapped netlist | Icarus |
-| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.073 slow) | schematic |
-| Smallest phase gap | at least 2 ns | 2.54 ns | fast (3.47 tt, 5.87 slow) | schematic |
-| Largest phase gap at fast | at most 5 ns | 2.93 ns | fast | schematic |
-| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt | bench model |
+| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.83 aF/rtHz | fast (4.30 tt, 4.05 slow), run B | schematic; the row wants the extracted front end |
+| Noise at typical (stretch) | at most 3 aF/rtHz | 4.30 aF/rtHz (missed) | tt, run B | schematic |
+| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run B | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -7.93 fF (mean -2.93, sigma 1.67) | tt, 29 of the 30 samples of run B | schematic |
+| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9975 to 4.0003 | tt, 10 samples, `signoff sim` (3.9941 to 4.0008 over the three corners in run A) | schematic |
+| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; 0.0031% at slow in one polarity, `signoff sim` of the present circuit | schematic; the row wants the extracted front end |
+| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow, run A | schematic |
+| int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast), run A | schematic |
+| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples, run A | schematic |
+| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, run B | schematic |
+| Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | tt and slow (0.19 fast); corrected 4.88, 3.67, 0.72; run A. Run B: 0.19 %FS at tt (corrected 1.18), no figure at slow and fast | schematic |
+| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 5.31 %FS | slow (0.95 fast); corrected 6.40, 1.34; run A | schematic |
+| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt, run A; no figure from run B | schematic |
+| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run A; 67.31 at slow, `signoff sim` with the vdd-well trial front end | schematic |
+| int2 loop phase margin | at least 60 deg | 71.9 deg | fast (72.0 tt, 72.2 slow), run A | schematic |
+| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run A | schematic |
+| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.20%, +0.84%, -0.96%), run B | schematic |
+| OTA1 gain over +-0.5 V differential output | at least 70 dB | 76.16 dB | fast (79.72 tt, 80.99 slow), `signoff sim` | schematic |
+| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.23 dB | slow, `signoff sim` | schematic |
+| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.43 mS, 74.4 dB | fast, `signoff sim` | schematic |
+| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples, `signoff sim`; decision at slow, run A | schematic |
+| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow, run A | schematic |
+| Logic bench failures | 0 | 0 | RTL and mapped netlist, 4994 checks, `tclsh tools/logic_sim.tcl` | Icarus |
+| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.073 slow), run A | schematic |
+| Smallest phase gap | at least 2 ns | 2.55 ns | fast (3.49 tt, 5.89 slow), `signoff sim` | schematic |
+| Largest phase gap at fast | at most 5 ns | 2.95 ns | fast, `signoff sim` | schematic |
+| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt, run A | bench model |
+| Held state of Cint1 over P1 | within +-0.1% | -2.12% (missed) | slow (-1.16 tt, +0.18 fast), +-0.5 pF range, `signoff sim` | schematic |
+| DAC1 charge per cycle, whole circuit against the trim search | within +-0.2% | 0.89% (missed; 0.14% with the held-state loss fitted apart) | tt, `signoff sim` | schematic |
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
 Full scale is 2 Cdac1, a MIM capacitor, while the sensor is not, so every DAC1 unit
