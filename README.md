@@ -68,7 +68,7 @@ is not a figure of the present circuit.
 | Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run B | schematic |
 | Offset before trim, mean and 3 sigma | within +-10 fF | -7.93 fF (mean -2.93, sigma 1.67) | tt, 29 of the 30 samples of run B | schematic |
 | Range ratio at the searched trim code | 3.98 to 4.02 | 3.9975 to 4.0003 | tt, 10 samples, `signoff sim` (3.9941 to 4.0008 over the three corners in run A) | schematic |
-| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; 0.0031% at slow in one polarity, `signoff sim` of the present circuit | schematic; the row wants the extracted front end |
+| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; run B had the negative polarity only when it was read: 0.0049% fast, 0.0015% tt, 0.0031% slow | schematic; the row wants the extracted front end |
 | Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow, run A | schematic |
 | int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast), run A | schematic |
 | int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples, run A | schematic |
@@ -76,9 +76,9 @@ is not a figure of the present circuit.
 | Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | tt and slow (0.19 fast); corrected 4.88, 3.67, 0.72; run A. Run B: 0.19 %FS at tt (corrected 1.18), no figure at slow and fast | schematic |
 | Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 5.31 %FS | slow (0.95 fast); corrected 6.40, 1.34; run A | schematic |
 | Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt, run A; no figure from run B | schematic |
-| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run A; 67.31 at slow, `signoff sim` with the vdd-well trial front end | schematic |
-| int2 loop phase margin | at least 60 deg | 71.9 deg | fast (72.0 tt, 72.2 slow), run A | schematic |
-| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run A | schematic |
+| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run B | schematic |
+| int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run B | schematic |
+| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run B | schematic |
 | DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.20%, +0.84%, -0.96%), run B | schematic |
 | OTA1 gain over +-0.5 V differential output | at least 70 dB | 76.16 dB | fast (79.72 tt, 80.99 slow), `signoff sim` | schematic |
 | OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.23 dB | slow, `signoff sim` | schematic |
@@ -86,7 +86,7 @@ is not a figure of the present circuit.
 | Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples, `signoff sim`; decision at slow, run A | schematic |
 | EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow, run A | schematic |
 | Logic bench failures | 0 | 0 | RTL and mapped netlist, 4994 checks, `tclsh tools/logic_sim.tcl` | Icarus |
-| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.073 slow), run A | schematic |
+| Summing-node common-mode step | within +-5 mV | 0.12 mV | fast (0.002 tt, -0.071 slow), run B | schematic |
 | Smallest phase gap | at least 2 ns | 2.55 ns | fast (3.49 tt, 5.89 slow), `signoff sim` | schematic |
 | Largest phase gap at fast | at most 5 ns | 2.95 ns | fast, `signoff sim` | schematic |
 | Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt, run A | bench model |
