@@ -49,7 +49,7 @@ review table, R3.12). Each figure names its run:
 - run A: `bash .ci/run` on a clean clone of commit 8741245, 2026-12-20, on a faster
   machine, read from its logs. It ended SIGNOFF FAIL on function_typical (2.60 %FS).
 - run B: `bash .ci/run` on a clean clone of commit e56d130, 2026-12-21, on this 2.0 GHz
-  Xeon machine, read from its logs as far as it had gone after 81 minutes. It had not
+  Xeon machine, read from its logs as far as it had gone after 92 minutes. It had not
   ended. Its half-scale record at tt ended just inside the bench's 80 minutes, and those
   at slow and fast were stopped there with no figure: at about 47 s of CPU a cycle
   beside the other runs, an 86-cycle record takes about 80 minutes here, and the
