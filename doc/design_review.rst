@@ -86,7 +86,8 @@ transistor-level runs added are at the end.
        fast corners and misses (14.78 and 10.34 %FS against 10 in the clean-clone CI run
        of commit 06bfc04). The gain trim common to
        both ranges on every Cdac1 unit is not built yet; both are on the pending list.
-     - Row ``function_fullscale`` (bench ``fullscale``), pending.
+     - Row ``function_fullscale`` (the 0.9 full-scale records of bench ``modulator``,
+       at slow and fast).
    * - DR1b
      - 3.3 pC into a 3 pF return pair needs 1.1 V of drive, but the ICMFB output swings
        about 0.5 V from mid-supply at the fast corner, so the loop saturated with 16.8 mV
@@ -173,8 +174,7 @@ transistor-level runs added are at the end.
        on a code at an end. The records print a mean corrected for the change of the
        first integrator's state beside the raw mean.
      - Row ``trim_code`` with the planted fault ``dac1_unit_small``, which takes code 15
-       at fast; the corrected means printed by benches ``modulator``, ``fullscale`` and
-       ``agreement``.
+       at fast; the corrected means printed by benches ``modulator`` and ``agreement``.
    * - R3.8 (margins)
      - The loop benches wrapped the margin into -180 to 180 degrees, so a loop whose
        phase had passed -400 degrees at crossover read 140 degrees.

@@ -95,6 +95,28 @@ Front end and integrators
   With the isolation fully open before the autozero closes, the whole swing of the
   output to the autozero level reaches the held plate through the drain junction on
   the tied well: -7.5% at tt and -5.6% at slow. Not kept.
+- **Where the held-state change comes from (open).** Copies of the front end run with
+  ``signoff sim`` of ``fe_hold`` (2026-12-21) split today's change of the held state
+  over P1 in the +-0.5 pF range, -1.16% (tt), -2.12% (slow) and +0.18% (fast):
+
+  - without the drain junction of the isolation PMOS on the held plate (its area and
+    perimeter set to zero, a measurement only): +1.27%, -0.14% and +4.02%, so the
+    junction to the well that follows the output takes -2.43%, -1.98% and -3.84%
+    (at fast with the forward-biased drain); the rest grows from slow to fast, as the
+    channel charge would, though it was not split further;
+  - a quarter-size switch (15/60 um, two copies): -0.38% at tt;
+  - a cross-coupled dummy drain junction, a PMOS held off with its drain on the held
+    plate and its well on the other output, at full size: +2.67% at tt; at 0.3 of
+    it: +0.05% at tt but -0.96% at slow and +0.86% at fast, because the junction and
+    the channel charge change differently over the corners;
+  - the well switched by ideal sources to vdd from the fall of P4 to the rise of P2,
+    the isolation opened with 5 ns edges and the autozero and P1 load closed about
+    18 ns later (ideal control sources in the bench, a measurement only): +1.03%
+    (tt), -4.47% in the +-2 pF range at slow and +2.67% at fast.
+
+  None of these holds 0.1% at all three corners. Both parts scale with the switch, so
+  the switch must become smaller, which asks for another way to carry the common-mode
+  current of Cint1 in P2 at slow.
 - **Isolating Cint1 on the input side does not hold vc.** With the switch between
   the summing node and Cint1, the floating plate carries about 1.3 pF of bottom plate
   and switch, so vc moved by 23% over P1, though reversibly. Not pursued.
@@ -464,3 +486,40 @@ Simulation
   kept front end. ``fe_settle`` and ``fe_hold``, which runs 65.6 us, now have 60
   minutes each (2026-12-21).
 
+- **A looser charge tolerance moved the held state.** ngspice's chgtol is a floor under
+  the charge in its time-step error control, so raising it loosens the steps of the
+  small nodes, the logic's among them, and leaves the large capacitors to reltol. On a
+  whole-circuit run of 8 fitted cycles at tt (the charge fit of ``dac_in_situ`` on a
+  plain deck, eight runs side by side, 2026-12-21) it cut the transient time to 0.63
+  of today's setting at chgtol=1e-13 and to 0.53 at 1e-12; at 1e-11 the logic lost its
+  phase sequence within two cycles, and 1e-12 with trtol=40 lost it too. ``fe_hold`` at
+  tt, with the option in a copy of the sign-off configuration, then read:
+
+  - today's setting (reltol=1e-4, trtol=20): held_change_pct -1.156;
+  - trtol=5, a tighter step control: -1.162, so today's figure has converged;
+  - device bypass added to the front-end benches: -1.151;
+  - chgtol=1e-13: -0.506; chgtol=3e-13: +0.405, with the excitation's edge at the
+    wrong P1 rise; chgtol=1e-12: the logic lost its sequence and two of the four
+    cases printed nothing.
+
+  The charge that the isolation switch leaves on Cint1 depends on the steps across its
+  edges, so a looser chgtol changes the conversion gain itself. It was not taken. The
+  same copies timed two ``fe_offset`` samples at tt: device bypass moved them by +0.50
+  and +0.29 fF for about 12% less time, and a reset released at 12.2 us rather than
+  20.2 us by -0.09 and -0.43 fF (4.2 us: -0.73 and -0.77 fF), for 14% less time.
+  Neither was taken either.
+- **The records at slow and fast ran out of their 80 minutes.** In the clean-clone
+  run of commit e56d130 the half-scale record at tt ended after 79 minutes beside the
+  other runs, and the records at slow and fast were stopped at the bench's 80 minutes.
+  Side by side on the same machine, two short records (``signoff sim`` of bench
+  ``modulator`` with 2 counted cycles after 1 warm-up cycle, 37 us with the reset,
+  2026-12-21) took 312 s and 7215 time points at tt against 330 s and 7340 at slow,
+  and 4-cycle plain decks took 146 s at tt against 164 s at fast: a record at slow or
+  fast costs 6 to 12% more than at tt, enough to pass a limit that the tt record only
+  just met. The bench now has 105 minutes. At slow the steps gather 6 to 10 ns after
+  the rising MCLK edges, where the late MCLK arrives, rather than 4 to 6 ns as at tt.
+- **The 0.9 full-scale records started too late.** signoff starts its runs in the order
+  of the rows, so the full-scale records, which a project row reads, waited behind the
+  30 offset samples and the other locked rows: in the clean-clone run of commit e56d130
+  they had not started after 92 minutes. They now run inside the ``modulator`` bench at
+  slow and fast, beside its half-scale record, and start in the first minute.

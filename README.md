@@ -123,9 +123,14 @@ plan's 0.6. Before these repairs the same comparison gave 0.78. Looser tolerance
 tried before and not kept, because they moved the first integrator's charge (design
 failures notes, Simulation). The miss is on the pending list as `ci_time`.
 
-CI's wall time is the two 256-cycle agreement records, which signoff starts first
-because the locked limits list the main-function rows first. The figures of the last
-clean-clone run are given under Results.
+signoff starts its runs in the order of the rows, and the locked limits list the
+main-function rows first. The `modulator` bench runs the half-scale record at every
+corner and, at slow and fast, the 0.9 full-scale record beside it, so all five 86-cycle
+records start in the first minute. On a 2.0 GHz Xeon those records set CI's wall time
+(one took 79 minutes at tt beside the other runs, and slow and fast cost 6 to 12% more).
+The two 256-cycle agreement records would take over four hours each there; the bench
+stops at 45 minutes and function_typical stays on the pending list (design failures
+notes, Simulation). The figures of the last clean-clone run are given under Results.
 
 ## Using it
 
