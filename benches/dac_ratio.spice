@@ -30,8 +30,8 @@ rl l_src l 100
 rh h_src h 100
 rwide wide_src wide 100
 * the logic's own gates for the wide-range pair, as its netlist has them
-xgate_hw wide l vss vss vdd vdd hw junction_sky130_fd_sc_hd__nand2_1
-xgate_lw wide h vss vss vdd vdd lw junction_sky130_fd_sc_hd__nand2_1
+xgate_hw h wide vss vss vdd vdd hw junction_sky130_fd_sc_hd__nand2b_1
+xgate_lw l wide vss vss vdd vdd lw junction_sky130_fd_sc_hd__nand2b_1
 
 * TRIM
 .param trim_code=0

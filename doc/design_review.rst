@@ -418,9 +418,13 @@ transistor-level runs added are at the end.
      - The phase counter takes its next state from a copy made at the fall of the late
        MCLK, so its inputs stand still across both MCLK edges and the breakpoint
        source in the MCLK ramps is gone (769 points a cycle against 905). The repairs
-       of R5.1 and R5.2 added 107 MOSFETs to the logic, and the ratio is 0.81.
+       of R5.1 and R5.2 added 107 MOSFETs to the logic, and the ratio is 0.81. A
+       looser chgtol cut the time to 0.53 to 0.63 but moved the held state, so it was
+       not taken. The 0.9 full-scale records now run in the ``modulator`` bench and
+       start in the first minute.
      - ``make cycle-time`` side by side with the first circuit (288.3 s against 355.0 s,
-       2026-12-21); ``ci_time`` on the pending list.
+       2026-12-21); the chgtol runs in the design failures notes; ``ci_time`` on the
+       pending list.
    * - X1
      - At ff, 1.7 V, 105 C, a crossing of the specified ranges that no locked corner
        covers, OTA1's PMOS cascode bias fell to 0.09 V, the cascodes went into triode

@@ -518,6 +518,25 @@ Simulation
   fast costs 6 to 12% more than at tt, enough to pass a limit that the tt record only
   just met. The bench now has 105 minutes. At slow the steps gather 6 to 10 ns after
   the rising MCLK edges, where the late MCLK arrives, rather than 4 to 6 ns as at tt.
+- **range_ratio printed nothing after the DAC1 repairs.** The range-ratio bench copies
+  the logic's two wide-range gates for DAC1 units 2 to 4 as kit cells. The repaired
+  logic maps them to nand2b_1 rather than nand2_1, and the sign-off netlist carries
+  only the cells that the logic uses, so every dac_ratio run stopped at an unknown
+  nand2_1 in the clean-clone runs of commits e56d130 and 13d5bfe. The bench now uses
+  nand2b_1 with the logic's inputs (h or l inverted, and wide): 3.9988 to 3.9990 over
+  two mismatch samples at tt (``signoff sim``, 2026-12-21).
+- **The settling bench lost its residue measurement at slow (open).** In the
+  clean-clone run of commit 13d5bfe the second polarity of ``fe_settle`` at slow found
+  its fourth P2 at 35.5 us rather than 33.5 us, so the P1 that follows came after the
+  run's end, the residue measure failed, and the bench printed neither settling nor
+  residue there (its first polarity: settling 0.0031%). Why that run's sequence started
+  2 us late after the release of reset has not been found yet.
+- **The 256-cycle records did not end outside CI either.** A ``signoff sim`` of bench
+  ``agreement`` at tt on commit d84ae1a, with its limit raised in a copy of the
+  configuration, ran beside up to eleven other runs on this 2.0 GHz Xeon and was
+  stopped after 2 h 44 min, when each record had used about 2 h 24 min of CPU, to
+  leave the cores to a clean-clone CI run (2026-12-21). It printed no figure, so the
+  present circuit has no 256-bit figure yet.
 - **The 0.9 full-scale records started too late.** signoff starts its runs in the order
   of the rows, so the full-scale records, which a project row reads, waited behind the
   30 offset samples and the other locked rows: in the clean-clone run of commit e56d130

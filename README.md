@@ -54,6 +54,14 @@ review table, R3.12). Each figure names its run:
   at slow and fast were stopped there with no figure: at about 47 s of CPU a cycle
   beside the other runs, an 86-cycle record takes about 80 minutes here, and the
   256-cycle records would take over three hours (see Simulation cost).
+- run C: `bash .ci/run` on a clean clone of commit 13d5bfe, 2026-12-21, on the same
+  2.0 GHz Xeon, read from its logs. Its spec check took 6810 s and ended in errors:
+  range_ratio printed nothing (a bench fault, fixed since, see the design failures
+  notes), the second polarity of settling at slow printed nothing (open), and the
+  agreement bench stopped at its 45 minutes. The five 86-cycle records ended after
+  91 (tt) and 94 minutes (slow, fast). With the planted faults still running, the run
+  had passed CI's 120 minutes. For its first 40 minutes two other whole-circuit runs
+  shared the machine.
 - `signoff sim` of one bench on 2026-12-21, at the commit given in the design review
   table.
 
@@ -66,15 +74,15 @@ is not a figure of the present circuit.
 | Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.83 aF/rtHz | fast (4.30 tt, 4.05 slow), run B | schematic; the row wants the extracted front end |
 | Noise at typical (stretch) | at most 3 aF/rtHz | 4.30 aF/rtHz (missed) | tt, run B | schematic |
 | Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run B | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -7.93 fF (mean -2.93, sigma 1.67) | tt, 29 of the 30 samples of run B | schematic |
-| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9975 to 4.0003 | tt, 10 samples, `signoff sim` (3.9941 to 4.0008 over the three corners in run A) | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -7.90 fF (mean -2.96, sigma 1.65, read from the 30 sample logs) | tt, 30 samples, run C | schematic |
+| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9988 to 3.9990 | tt, 2 samples, `signoff sim` after the bench fix (3.9941 to 4.0008 over the three corners in run A; nothing in runs B and C, a bench fault) | schematic |
 | Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; run B had the negative polarity only when it was read: 0.0049% fast, 0.0015% tt, 0.0031% slow | schematic; the row wants the extracted front end |
 | Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow, run A | schematic |
 | int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast), run A | schematic |
 | int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples, run A | schematic |
-| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, run B | schematic |
-| Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | tt and slow (0.19 fast); corrected 4.88, 3.67, 0.72; run A. Run B: 0.19 %FS at tt (corrected 1.18), no figure at slow and fast | schematic |
-| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 5.31 %FS | slow (0.95 fast); corrected 6.40, 1.34; run A | schematic |
+| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, runs B and C | schematic |
+| Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | fast (0.19 tt, 2.94 slow); corrected 6.46, 1.18, 2.14; run C | schematic |
+| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 4.08 %FS | fast (2.18 slow); corrected 1.15, 3.74; run C | schematic |
 | Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt, run A; no figure from run B | schematic |
 | Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run B | schematic |
 | int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run B | schematic |
