@@ -59,9 +59,9 @@ review table, R3.12). Each figure names its run:
   range_ratio printed nothing (a bench fault, fixed since, see the design failures
   notes), the second polarity of settling at slow printed nothing (open), and the
   agreement bench stopped at its 45 minutes. The five 86-cycle records ended after
-  91 (tt) and 94 minutes (slow, fast). With the planted faults still running, the run
-  had passed CI's 120 minutes. For its first 40 minutes two other whole-circuit runs
-  shared the machine.
+  91 (tt) and 94 minutes (slow, fast). The planted faults passed (490 s), and the run
+  ended SIGNOFF FAIL after 7332 s, past CI's 7200. For its first 40 minutes two other
+  whole-circuit runs shared the machine.
 - `signoff sim` of one bench on 2026-12-21, at the commit given in the design review
   table.
 
