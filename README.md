@@ -76,7 +76,7 @@ is not a figure of the present circuit.
 | Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run B | schematic |
 | Offset before trim, mean and 3 sigma | within +-10 fF | -7.90 fF (mean -2.96, sigma 1.65, read from the 30 sample logs) | tt, 30 samples, run C | schematic |
 | Range ratio at the searched trim code | 3.98 to 4.02 | 3.9988 to 3.9990 | tt, 2 samples, `signoff sim` after the bench fix (3.9941 to 4.0008 over the three corners in run A; nothing in runs B and C, a bench fault) | schematic |
-| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; run B had the negative polarity only when it was read: 0.0049% fast, 0.0015% tt, 0.0031% slow | schematic; the row wants the extracted front end |
+| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; run B had the negative polarity only when it was read: 0.0049% fast, 0.0015% tt, 0.0031% slow; in run C the second polarity at slow printed nothing (open) | schematic; the row wants the extracted front end |
 | Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow, run A | schematic |
 | int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast), run A | schematic |
 | int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples, run A | schematic |
@@ -134,8 +134,8 @@ failures notes, Simulation). The miss is on the pending list as `ci_time`.
 signoff starts its runs in the order of the rows, and the locked limits list the
 main-function rows first. The `modulator` bench runs the half-scale record at every
 corner and, at slow and fast, the 0.9 full-scale record beside it, so all five 86-cycle
-records start in the first minute. On a 2.0 GHz Xeon those records set CI's wall time
-(one took 79 minutes at tt beside the other runs, and slow and fast cost 6 to 12% more).
+records start in the first minute. On a 2.0 GHz Xeon those records set most of CI's
+wall time (91 to 94 minutes beside the other runs in run C).
 The two 256-cycle agreement records would take over four hours each there; the bench
 stops at 45 minutes and function_typical stays on the pending list (design failures
 notes, Simulation). The figures of the last clean-clone run are given under Results.
