@@ -529,8 +529,12 @@ Simulation
   clean-clone run of commit 13d5bfe the second polarity of ``fe_settle`` at slow found
   its fourth P2 at 35.5 us rather than 33.5 us, so the P1 that follows came after the
   run's end, the residue measure failed, and the bench printed neither settling nor
-  residue there (its first polarity: settling 0.0031%). Why that run's sequence started
-  2 us late after the release of reset has not been found yet.
+  residue there (its first polarity: settling 0.0031%). A copy of the bench with the
+  phase edges measured (``signoff sim`` at slow, 2026-12-21) repeated it: in the second
+  polarity reset rose at 20.20 us and P2 first rose at 21.51 us as in the first, but
+  P2 rose again at 26.51 us rather than 25.51 us, and the fourth time at 35.51 us, so
+  the phase sequence lost a whole MCLK period twice in the first cycles after reset.
+  The phase counter is the suspect; the cause has not been found yet.
 - **The 256-cycle records did not end outside CI either.** A ``signoff sim`` of bench
   ``agreement`` at tt on commit d84ae1a, with its limit raised in a copy of the
   configuration, ran beside up to eleven other runs on this 2.0 GHz Xeon and was
