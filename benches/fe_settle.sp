@@ -43,7 +43,10 @@ while polarity < 2
     reset
     alter @vd[pulse] = [ 0 $&d_level $&t_turn 2n 2n 20u 40u ]
   end
-  tran 1n 37.6u 0 2n
+  * A 20 ns step cap, as in the other front-end benches: at the fast corner it read
+  * 0.0063% and 0.0049% against 0.0059% and 0.0049% with a 2 ns cap, in 5.4 rather
+  * than 14.1 minutes (signoff sim side by side, 2026-12-21).
+  tran 1n 37.6u 0 20n
 
   * A failed measure keeps its old value, so each one starts from a marker.
   let t_start = -1

@@ -415,16 +415,19 @@ transistor-level runs added are at the end.
      - The whole circuit cost 0.92 of the first circuit's CPU a cycle on one machine
        (0.78 side by side on this one), not 0.6.
      - high
-     - The phase counter takes its next state from a copy made at the fall of the late
-       MCLK, so its inputs stand still across both MCLK edges and the breakpoint
-       source in the MCLK ramps is gone (769 points a cycle against 905). The repairs
-       of R5.1 and R5.2 added 107 MOSFETs to the logic, and the ratio is 0.81. A
-       looser chgtol cut the time to 0.53 to 0.63 but moved the held state, so it was
-       not taken. The 0.9 full-scale records now run in the ``modulator`` bench and
-       start in the first minute.
-     - ``make cycle-time`` side by side with the first circuit (288.3 s against 355.0 s,
-       2026-12-21); the chgtol runs in the design failures notes; ``ci_time`` on the
-       pending list.
+     - The phase counter takes its next state from a copy of the state that stands
+       still across the rising MCLK edge, so the breakpoint source in the MCLK ramps is
+       gone (769 points a cycle against 905). The copy was first a flop clocked by the
+       fall of the late MCLK, which lost a capture at slow; it is now the state through
+       two RC gap delay cells, which hold nothing. The repairs of R5.1 and R5.2 added 107 MOSFETs to the logic,
+       and the ratio is 0.79. A looser chgtol cut the time to 0.53 to 0.63 but moved
+       the held state, so it was not taken. The 0.9 full-scale records now run in the
+       ``modulator`` bench and start in the first minute; the agreement bench, whose
+       records cannot end within CI's time, stops at 5 minutes; the settling bench
+       caps its step at 20 ns like the other front-end benches.
+     - ``make cycle-time`` side by side with the first circuit (170.3 s against 215.1 s,
+       2026-12-21, on an 8-core AMD EPYC machine); the chgtol runs in the design
+       failures notes; ``ci_time`` on the pending list.
    * - X1
      - At ff, 1.7 V, 105 C, a crossing of the specified ranges that no locked corner
        covers, OTA1's PMOS cascode bias fell to 0.09 V, the cascodes went into triode
@@ -471,8 +474,10 @@ and capacitors, ff at 1.7 V and 105 C with low and with high passives, ss at 1.7
        OTA1 draws 335 uA at ss, -40 C with low resistors, over the plan's 300 uA
      - commit a85d2ea
    * - ``int2_gain``
-     - 0.50003 to 0.50033
-     - commit a85d2ea, before the logic's edge-order changes
+     - 0.50003 to 0.50033; again 0.50004 to 0.50033, with every P4 and the clear in
+       place, with the counter's copy in a latch, a design since replaced
+     - commit a85d2ea, before the logic's edge-order changes; again on a tree with the
+       copy latch (2026-12-21); not run with the RC copy
    * - ``trim_search``
      - codes 2 and 13, none at an end of the range
      - commit 2e9cf93
@@ -480,8 +485,10 @@ and capacitors, ff at 1.7 V and 105 C with low and with high passives, ss at 1.7
      - 66.2 degrees (ss, -40 C, low passives)
      - the tree of commit 7dcc3fa
    * - ``phasegen_gap``
-     - gaps 2.82 to 5.60 ns, excitation lead at least 3.59 ns
-     - the tree of commit 7dcc3fa
+     - gaps 2.82 to 5.60 ns, excitation lead at least 3.59 ns; the same with the copy
+       latch, a design since replaced
+     - the tree of commit 7dcc3fa; again on a tree with the copy latch (2026-12-21);
+       not run with the RC copy
    * - ``fe_cm``
      - 0.10 mV, run at the ss, -40 C, low-passive and the ff, 1.7 V, 105 C, low-passive
        crossings only

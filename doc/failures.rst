@@ -314,6 +314,33 @@ Logic
   counter without the ramp breakpoints copied its state at the fall of MCLK itself,
   which left the same long-first-step race at that edge. The copy is now taken at the
   fall of the late MCLK.
+- **Counter copies held in kit flops and latches lost their state.** The copy flop at
+  the late MCLK's fall lost a capture at slow, in the settling bench (Simulation,
+  below). Two other copies were tried against it:
+
+  - flops clocked by the falling edge of the buffered MCLK: they kept the settling
+    bench's sequence at slow, but they bring back the race at the MCLK fall above,
+    and they were not run through the records;
+  - a latch with reset, open while the late MCLK is high, so that neither late edge
+    captures anything: it kept the settling bench's sequence at slow (settling
+    0.0031%, residue 0.022%), but the half-scale record at fast counted 63 DSTB edges.
+    A plain deck of that record with the latch's nodes saved showed why: at 56.5 us,
+    in the first time step after the breakpoint of a rising MCLK edge (0.13 ns, after
+    a 33 ns step, with MCLK at 0.14 V and the latch shut), its storage node fell from
+    1.90 to 0.32 V and a node inside its keeper went to -1.54 V, so the copy of state
+    bit 1 read 0 and the counter went from P4 to P2. Device bypass off gave the same
+    flip at the same edge; gear integration kept the latch but lost the sequence at
+    three other edges within 57 us, with and without bypass (plain decks from the
+    record's own netlist at fast, 2026-12-21). It is the flip that the master-slave
+    counter of kit latches above met, which should have ruled the latch out.
+
+  The copy is now the state through two more RC gap delay cells, which hold nothing
+  that a step can flip, and the state flops take it a gap after they move. With it
+  the records at slow and fast counted all their bits (half scale 2.94 and 0.19 %FS,
+  0.9 full scale 2.18 and 0.95 %FS), ``fe_settle`` at slow printed both polarities,
+  and ``int2_gain`` (three corners and ten samples at slow, 0.49998 to 0.50062),
+  ``fe_cm``, ``phasegen_gap`` and ``dac_in_situ`` ran as before (``signoff sim``,
+  2026-12-21). The logic bench passed on the RTL and the mapped netlist.
 
 Simulation
 ----------
@@ -525,7 +552,7 @@ Simulation
   nand2_1 in the clean-clone runs of commits e56d130 and 13d5bfe. The bench now uses
   nand2b_1 with the logic's inputs (h or l inverted, and wide): 3.9988 to 3.9990 over
   two mismatch samples at tt (``signoff sim``, 2026-12-21).
-- **The settling bench lost its residue measurement at slow (open).** In the
+- **The settling bench lost its residue measurement at slow.** In the
   clean-clone run of commit 13d5bfe the second polarity of ``fe_settle`` at slow found
   its fourth P2 at 35.5 us rather than 33.5 us, so the P1 that follows came after the
   run's end, the residue measure failed, and the bench printed neither settling nor
@@ -534,7 +561,18 @@ Simulation
   polarity reset rose at 20.20 us and P2 first rose at 21.51 us as in the first, but
   P2 rose again at 26.51 us rather than 25.51 us, and the fourth time at 35.51 us, so
   the phase sequence lost a whole MCLK period twice in the first cycles after reset.
-  The phase counter is the suspect; the cause has not been found yet.
+  A run of that polarity alone with the counter's nodes saved (``signoff sim`` at
+  slow, 2026-12-21) found the cause. P1 rose at 24.51 us as it should, but at the fall
+  of the late MCLK at 25.007 us the copy flop of state bit 1 kept its 1 although its
+  D input had been 0 for 500 ns, so the counter went from P1 back to P1 and P1 pulsed
+  twice. ngspice had crossed the whole fall of the late MCLK in two steps of 0.97 and
+  0.55 ns after a 1.95 ns step: that edge comes from the gap delay's RC node through a
+  buffer, inside the circuit, so no source breakpoint cuts the step there, while the
+  falling edge of the MCLK pin, 7 ns earlier, was crossed in steps of 0.01 to 0.26 ns.
+  The copy now goes through the RC gap delay and stores nothing (Logic, the counter's
+  copies). With it the second polarity found P2 at 25.51 us, and ``fe_settle`` at
+  slow printed both polarities, settling 0.0030% and residue 0.022% (``signoff sim``,
+  2026-12-21).
 - **The 256-cycle records did not end outside CI either.** A ``signoff sim`` of bench
   ``agreement`` at tt on commit d84ae1a, with its limit raised in a copy of the
   configuration, ran beside up to eleven other runs on this 2.0 GHz Xeon and was
@@ -546,3 +584,14 @@ Simulation
   30 offset samples and the other locked rows: in the clean-clone run of commit e56d130
   they had not started after 92 minutes. They now run inside the ``modulator`` bench at
   slow and fast, beside its half-scale record, and start in the first minute.
+- **The clean-clone run of commit 13d5bfe took 7332 s, past CI's 7200.** On the 2.0 GHz
+  Xeon its spec check took 6810 s. The five 86-cycle records ended after 91 to 94
+  minutes, but the rows queued behind the 30 offset samples ended later still: the
+  settling bench, whose 2 ns step cap made it the costliest front-end bench, took
+  about 40 minutes at slow and at fast, and the agreement bench kept two cores for
+  its 45 minutes without a chance of ending. Three changes, none to a limit or a
+  circuit: the settling bench caps its step at 20 ns like the other front-end benches
+  (at fast 0.0063% and 0.0049% against 0.0059% and 0.0049% at 2 ns, in 5.4 rather than
+  14.1 minutes side by side, ``signoff sim``, 2026-12-21, with the counter of that
+  commit); the agreement bench stops at 5 minutes; and the project rows list their
+  longer benches (held state, DAC1 in situ, int2 gain) first.

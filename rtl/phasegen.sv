@@ -7,7 +7,7 @@ module phasegen (
   output logic run           // high once reset has been released at a falling MCLK edge
 );
   logic [1:0] state;         // Johnson code 00 01 11 10 for P1 to P4
-  logic [1:0] upcoming;      // state as the last fall of the late MCLK found it
+  logic [1:0] upcoming;      // state a gap delay late
   logic mclk_buffered;
   logic open;                // low in the gap after each rising MCLK edge
   logic hold_p1e;            // low in the second half of a running P1
@@ -21,16 +21,17 @@ module phasegen (
 
   // PHASE COUNTER
   // Clocked one buffer after MCLK, so the mask has closed every phase before
-  // the state moves. The state is copied at the fall of the late MCLK, a gap
-  // delay after the falling edge, and the next state is decoded from that copy,
-  // so the counter's inputs stand still across both MCLK edges. A long first
-  // time step of the simulator across an edge, which can let a flop's output
-  // race through to its own input, then cannot move the counter twice.
+  // the state moves. The next state is decoded from a copy of the state through
+  // the RC gap delay, so the counter's inputs stand still for a gap after the
+  // rising edge where the state moves: a long first time step of the simulator
+  // across that edge, which can let a flop's output race through to its own
+  // input, cannot move the counter twice. The copy stores nothing, so the
+  // simulator cannot flip it: copies held in flops or latches of the kit lost
+  // their state in single long time steps (design failures notes, Logic).
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(mclk), .X(mclk_buffered));
 
-  always_ff @(negedge mclk_late or negedge run)
-    if (!run) upcoming <= 2'b00;
-    else      upcoming <= state;
+  gap_delay state_copy0 (.mclk(state[0]), .mclk_late(upcoming[0]));
+  gap_delay state_copy1 (.mclk(state[1]), .mclk_late(upcoming[1]));
 
   always_ff @(posedge mclk_buffered or negedge run)
     if (!run) state <= 2'b00;

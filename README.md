@@ -116,29 +116,35 @@ up to 2.4 %FS either way and has not been checked against a known answer.
 ## Simulation cost
 
 The logic sets the whole circuit's time step. Its phase counter takes the next state
-from a copy made at the fall of the late MCLK, so the counter's inputs stand still
-across both MCLK edges and the bench surroundings need no breakpoints in the MCLK
-ramps: the whole circuit takes about 770 time points a cycle, against 905 with them.
-The edge-order and DAC1 repairs (the excitation delay, the decision latch and the DAC1
-muxes) and the counter's copy flops took the logic from 349 to 456 MOSFETs as the kit's
+from a copy of the state through the RC gap delay, which stands still across the
+rising MCLK edge where the state moves, so the bench surroundings need no breakpoints
+in the MCLK ramps: the whole circuit takes about 780 time points a cycle, against 905
+with them. The copy holds no state: copies held in kit flops and latches lost their
+state in single long time steps (design failures notes, Logic). The edge-order and
+DAC1 repairs (the excitation delay, the decision latch and the DAC1 muxes) and the
+counter's copies took the logic from 349 to 422 MOSFETs as the kit's
 transistors, and each point costs about a fifth more. The records run at reltol=1e-4
 and trtol=20 with device bypass.
 
-Side by side with the first circuit (commit c3b17c7) on this machine, `make
-cycle-time` took 288.3 s of transient for eight cycles against 355.0 s, 6624 time points
-against 7282 (2026-12-21): **0.81 of the first circuit's CPU a cycle**, against the
-plan's 0.6. Before these repairs the same comparison gave 0.78. Looser tolerances were
-tried before and not kept, because they moved the first integrator's charge (design
-failures notes, Simulation). The miss is on the pending list as `ci_time`.
+Side by side with the first circuit (commit c3b17c7) and the previous counter on an
+8-core AMD EPYC machine, `make cycle-time` took 170.3 s of transient for eight cycles
+against 215.1 s, 6745 time points against 7282 (2026-12-21): **0.79 of the first
+circuit's CPU a cycle**, against the plan's 0.6. The previous counter, whose copy was
+a flop clocked by the late MCLK's fall, read 0.77 in the same run and 0.84 in another,
+so the two cost the same within that spread. Looser tolerances were tried before and
+not kept, because they moved the first integrator's charge (design failures notes,
+Simulation). The miss is on the pending list as `ci_time`.
 
-signoff starts its runs in the order of the rows, and the locked limits list the
-main-function rows first. The `modulator` bench runs the half-scale record at every
-corner and, at slow and fast, the 0.9 full-scale record beside it, so all five 86-cycle
-records start in the first minute. On a 2.0 GHz Xeon those records set most of CI's
-wall time (91 to 94 minutes beside the other runs in run C).
-The two 256-cycle agreement records would take over four hours each there; the bench
-stops at 45 minutes and function_typical stays on the pending list (design failures
-notes, Simulation). The figures of the last clean-clone run are given under Results.
+Machines differ by more than twofold: a cycle took 21 s on that machine with five runs
+side by side, and about 64 s beside the other runs of a CI run on a 2.0 GHz Xeon (the
+86-cycle records of run C took 91 to 94 minutes). signoff starts its runs in the order
+of the rows, and the locked limits list the main-function rows first. The `modulator`
+bench runs the half-scale record at every corner and, at slow and fast, the 0.9
+full-scale record beside it, so all five 86-cycle records start in the first minute.
+The two 256-cycle agreement records need about three hours of one core each on the
+Xeon, more than CI's 120 minutes, so the agreement bench stops at 5 minutes and
+function_typical stays on the pending list. The project rows list their longer benches
+first. The figures of the last clean-clone run are given under Results.
 
 ## Using it
 
