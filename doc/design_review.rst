@@ -420,14 +420,14 @@ transistor-level runs added are at the end.
        gone (769 points a cycle against 905). The copy was first a flop clocked by the
        fall of the late MCLK, which lost a capture at slow; it is now the state through
        two RC gap delay cells, which hold nothing. The repairs of R5.1 and R5.2 added 107 MOSFETs to the logic,
-       and the ratio is 0.79. A looser chgtol cut the time to 0.53 to 0.63 but moved
+       and the ratio is 0.81. A looser chgtol cut the time to 0.53 to 0.63 but moved
        the held state, so it was not taken. The 0.9 full-scale records now run in the
        ``modulator`` bench and start in the first minute; the agreement bench, whose
        records cannot end within CI's time, stops at 5 minutes; the settling bench
        caps its step at 20 ns like the other front-end benches.
-     - ``make cycle-time`` side by side with the first circuit (170.3 s against 215.1 s,
-       2026-12-21, on an 8-core AMD EPYC machine); the chgtol runs in the design
-       failures notes; ``ci_time`` on the pending list.
+     - The eight-cycle deck side by side with the first circuit (374.6 s against 462.0 s
+       of transient, 2026-12-21, on an 8-core AMD EPYC machine); the chgtol runs in the
+       design failures notes; ``ci_time`` on the pending list.
    * - X1
      - At ff, 1.7 V, 105 C, a crossing of the specified ranges that no locked corner
        covers, OTA1's PMOS cascode bias fell to 0.09 V, the cascodes went into triode

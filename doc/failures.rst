@@ -319,8 +319,8 @@ Logic
   below). Two other copies were tried against it:
 
   - flops clocked by the falling edge of the buffered MCLK: they kept the settling
-    bench's sequence at slow, but they bring back the race at the MCLK fall above,
-    and they were not run through the records;
+    bench's sequence at slow, but an earlier counter that copied at the fall of MCLK
+    met a race there (above), and they were not run through the records;
   - a latch with reset, open while the late MCLK is high, so that neither late edge
     captures anything: it kept the settling bench's sequence at slow (settling
     0.0031%, residue 0.022%), but the half-scale record at fast counted 63 DSTB edges.
@@ -570,8 +570,8 @@ Simulation
   buffer, inside the circuit, so no source breakpoint cuts the step there, while the
   falling edge of the MCLK pin, 7 ns earlier, was crossed in steps of 0.01 to 0.26 ns.
   The copy now goes through the RC gap delay and stores nothing (Logic, the counter's
-  copies). With it the second polarity found P2 at 25.51 us, and ``fe_settle`` at
-  slow printed both polarities, settling 0.0030% and residue 0.022% (``signoff sim``,
+  copies). With it both polarities found their fourth P2 at 33.51 us, and
+  ``fe_settle`` at slow printed settling 0.0030% and residue 0.022% (``signoff sim``,
   2026-12-21).
 - **The 256-cycle records did not end outside CI either.** A ``signoff sim`` of bench
   ``agreement`` at tt on commit d84ae1a, with its limit raised in a copy of the
@@ -595,3 +595,10 @@ Simulation
   14.1 minutes side by side, ``signoff sim``, 2026-12-21, with the counter of that
   commit); the agreement bench stops at 5 minutes; and the project rows list their
   longer benches (held state, DAC1 in situ, int2 gain) first.
+- **The CPU ratio set wall time against transient time.** The first circuit's own
+  ``make cycle-time`` (commit c3b17c7) times its whole run through its old runner,
+  the reading of the kit and the netlist included, while today's prints ngspice's
+  transient time, so the ratios in these notes and in earlier READMEs read low. The
+  first circuit's eight-cycle deck with ngspice's own transient time, run through
+  its runner side by side with today's deck beside a CI run, took 462.0 s against
+  374.6 s, a ratio of 0.81 (2026-12-21).

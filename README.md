@@ -48,58 +48,55 @@ review table, R3.12). Each figure names its run:
 
 - run A: `bash .ci/run` on a clean clone of commit 8741245, 2026-12-20, on a faster
   machine, read from its logs. It ended SIGNOFF FAIL on function_typical (2.60 %FS).
-- run B: `bash .ci/run` on a clean clone of commit e56d130, 2026-12-21, on this 2.0 GHz
-  Xeon machine, read from its logs as far as it had gone after 92 minutes. It had not
-  ended. Its half-scale record at tt ended just inside the bench's 80 minutes, and those
-  at slow and fast were stopped there with no figure: at about 47 s of CPU a cycle
-  beside the other runs, an 86-cycle record takes about 80 minutes here, and the
-  256-cycle records would take over three hours (see Simulation cost).
-- run C: `bash .ci/run` on a clean clone of commit 13d5bfe, 2026-12-21, on the same
-  2.0 GHz Xeon, read from its logs. Its spec check took 6810 s and ended in errors:
-  range_ratio printed nothing (a bench fault, fixed since, see the design failures
-  notes), the second polarity of settling at slow printed nothing (open), and the
-  agreement bench stopped at its 45 minutes. The five 86-cycle records ended after
-  91 (tt) and 94 minutes (slow, fast). The planted faults passed (490 s), and the run
-  ended SIGNOFF FAIL after 7332 s, past CI's 7200. For its first 40 minutes two other
-  whole-circuit runs shared the machine.
+- run C: `bash .ci/run` on a clean clone of commit 13d5bfe, 2026-12-21, on a 2.0 GHz
+  Xeon machine, read from its logs. Its spec check took 6810 s and ended in errors
+  (range_ratio and the second polarity of settling at slow printed nothing, both
+  mended since, see the design failures notes), and the run ended SIGNOFF FAIL after
+  7332 s, past CI's 7200. The five 86-cycle records ended after 91 to 94 minutes.
+- run D: `bash .ci/run` with an empty HOME on a clean clone of commit 6d3f3ae,
+  2026-12-21, on an 8-core AMD EPYC machine, read from its report and logs. It ended
+  SIGNOFF OPEN with exit 0 after 3942 s (spec check 3703 s, planted faults 232 s).
+  Two 256-cycle agreement records outside CI and, for its first 10 minutes, two
+  8-cycle timing runs shared the machine with it.
 - `signoff sim` of one bench on 2026-12-21, at the commit given in the design review
   table.
 
-The circuit changed between runs A and B (the logic's edge order and DAC1 muxes, the
+The circuit changed between runs A and C (the logic's edge order and DAC1 muxes, the
 autozero switch, the OTA's cascode bias and the DAC1 trim units), so a figure of run A
-is not a figure of the present circuit.
+is not a figure of the present circuit. Between runs C and D only the phase counter's
+copy changed (design failures notes, Logic).
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.83 aF/rtHz | fast (4.30 tt, 4.05 slow), run B | schematic; the row wants the extracted front end |
-| Noise at typical (stretch) | at most 3 aF/rtHz | 4.30 aF/rtHz (missed) | tt, run B | schematic |
-| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run B | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -7.90 fF (mean -2.96, sigma 1.65, read from the 30 sample logs) | tt, 30 samples, run C | schematic |
-| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9988 to 3.9990 | tt, 2 samples, `signoff sim` after the bench fix (3.9941 to 4.0008 over the three corners in run A; nothing in runs B and C, a bench fault) | schematic |
-| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0069% | fast (0.0019% tt, 0.0051% slow), run A; run B had the negative polarity only when it was read: 0.0049% fast, 0.0015% tt, 0.0031% slow; in run C the second polarity at slow printed nothing (open) | schematic; the row wants the extracted front end |
-| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.023% | slow, run A | schematic |
-| int2 gain per cycle | 0.495 to 0.505 | 0.5006 | tt (0.50007 slow, 0.50017 fast), run A | schematic |
-| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49999 to 0.50017 | slow, 10 samples, run A | schematic |
-| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, runs B and C | schematic |
-| Function, 64 bits at half scale | at most 10 %FS | 6.06 %FS | fast (0.19 tt, 2.94 slow); corrected 6.46, 1.18, 2.14; run C | schematic |
-| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 4.08 %FS | fast (2.18 slow); corrected 1.15, 3.74; run C | schematic |
-| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt, run A; no figure from run B | schematic |
-| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run B | schematic |
-| int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run B | schematic |
-| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run B | schematic |
-| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.20%, +0.84%, -0.96%), run B | schematic |
-| OTA1 gain over +-0.5 V differential output | at least 70 dB | 76.16 dB | fast (79.72 tt, 80.99 slow), `signoff sim` | schematic |
-| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.23 dB | slow, `signoff sim` | schematic |
-| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.43 mS, 74.4 dB | fast, `signoff sim` | schematic |
-| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples, `signoff sim`; decision at slow, run A | schematic |
-| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow, run A | schematic |
-| Logic bench failures | 0 | 0 | RTL and mapped netlist, 4994 checks, `tclsh tools/logic_sim.tcl` | Icarus |
-| Summing-node common-mode step | within +-5 mV | 0.12 mV | fast (0.002 tt, -0.071 slow), run B | schematic |
-| Smallest phase gap | at least 2 ns | 2.55 ns | fast (3.49 tt, 5.89 slow), `signoff sim` | schematic |
-| Largest phase gap at fast | at most 5 ns | 2.95 ns | fast, `signoff sim` | schematic |
-| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt, run A | bench model |
-| Held state of Cint1 over P1 | within +-0.1% | -2.12% (missed) | slow (-1.16 tt, +0.18 fast), +-0.5 pF range, `signoff sim` | schematic |
-| DAC1 charge per cycle, whole circuit against the trim search | within +-0.2% | 0.89% (missed; 0.14% with the held-state loss fitted apart) | tt, `signoff sim` | schematic |
+| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.83 aF/rtHz | fast (4.30 tt, 4.05 slow), run D | schematic; the row wants the extracted front end |
+| Noise at typical (stretch) | at most 3 aF/rtHz | 4.30 aF/rtHz (missed) | tt, run D | schematic |
+| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run D | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -8.49 fF (mean -3.05, sigma 1.81) | tt, 30 samples, run D | schematic |
+| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9944 to 4.0004 | 10 samples at each corner, run D | schematic |
+| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0067% | fast (0.0019% tt, 0.0030% slow), run D | schematic; the row wants the extracted front end |
+| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.022% | slow (0.0007% tt, 0.0005% fast), run D | schematic |
+| int2 gain per cycle | 0.495 to 0.505 | 0.50062 | tt (0.50006 slow, 0.50016 fast), run D | schematic |
+| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49998 to 0.50021 | slow, 10 samples, run D | schematic |
+| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, run D | schematic |
+| Function, 64 bits at half scale | at most 10 %FS | 2.94 %FS | slow (2.93 tt, 0.19 fast); corrected 2.14, 1.14, 0.72; run D | schematic |
+| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 2.18 %FS | slow (0.95 fast); corrected 3.73, 1.37; run D | schematic |
+| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt, run A; no figure in runs C and D, whose agreement bench stops before its records can end | schematic |
+| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run D | schematic |
+| int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run D | schematic |
+| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run D | schematic |
+| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.19%, +0.84%, -0.96%), run D | schematic |
+| OTA1 gain over +-0.5 V differential output | at least 70 dB | 76.16 dB | fast (79.72 tt, 80.98 slow), run D | schematic |
+| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.23 dB | slow, run D | schematic |
+| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.43 mS, 74.4 dB | fast, run D | schematic |
+| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow; run D | schematic |
+| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow, run D | schematic |
+| Logic bench failures | 0 | 0 | RTL and mapped netlist, 4994 checks, run D | Icarus |
+| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.070 slow), run D | schematic |
+| Smallest phase gap | at least 2 ns | 2.54 ns | fast (3.47 tt, 5.87 slow), run D | schematic |
+| Largest phase gap at fast | at most 5 ns | 2.93 ns | fast, run D | schematic |
+| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt, run D | bench model |
+| Held state of Cint1 over P1 | within +-0.1% | -2.12% (missed) | slow (-1.15 tt, +0.18 fast), +-0.5 pF range, run D | schematic |
+| DAC1 charge per cycle, whole circuit against the trim search | within +-0.2% | 0.84% (missed; 0.11% with the held-state loss of 1.46% a cycle fitted apart) | tt, run D | schematic |
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
 Full scale is 2 Cdac1, a MIM capacitor, while the sensor is not, so every DAC1 unit
@@ -123,20 +120,22 @@ with them. The copy holds no state: copies held in kit flops and latches lost th
 state in single long time steps (design failures notes, Logic). The edge-order and
 DAC1 repairs (the excitation delay, the decision latch and the DAC1 muxes) and the
 counter's copies took the logic from 349 to 422 MOSFETs as the kit's
-transistors, and each point costs about a fifth more. The records run at reltol=1e-4
-and trtol=20 with device bypass.
+transistors, and each point costs more than with the first circuit's logic. The
+records run at reltol=1e-4 and trtol=20 with device bypass.
 
-Side by side with the first circuit (commit c3b17c7) and the previous counter on an
-8-core AMD EPYC machine, `make cycle-time` took 170.3 s of transient for eight cycles
-against 215.1 s, 6745 time points against 7282 (2026-12-21): **0.79 of the first
-circuit's CPU a cycle**, against the plan's 0.6. The previous counter, whose copy was
-a flop clocked by the late MCLK's fall, read 0.77 in the same run and 0.84 in another,
-so the two cost the same within that spread. Looser tolerances were tried before and
-not kept, because they moved the first integrator's charge (design failures notes,
+Side by side with the first circuit (commit c3b17c7) on an 8-core AMD EPYC machine,
+beside a CI run, the eight-cycle deck of `make cycle-time` took 374.6 s of transient
+against 462.0 s, 6702 time points against 7282 (2026-12-21): **0.81 of the first
+circuit's CPU a cycle**, against the plan's 0.6. The first circuit's own timing tool
+times its whole run, the reading of the kit included, so the ratios of earlier runs,
+which set that against the present circuit's transient time alone, read low; this one
+takes the transient time on both sides. The 8-cycle DOUT means of
+the two agree (1.23672 and 1.23667 V). Looser tolerances were tried before and not
+kept, because they moved the first integrator's charge (design failures notes,
 Simulation). The miss is on the pending list as `ci_time`.
 
-Machines differ by more than twofold: a cycle took 21 s on that machine with five runs
-side by side, and about 64 s beside the other runs of a CI run on a 2.0 GHz Xeon (the
+Machines differ by more than twofold: a cycle took about 21 s on that machine with five
+runs side by side, and about 64 s beside the other runs of a CI run on a 2.0 GHz Xeon (the
 86-cycle records of run C took 91 to 94 minutes). signoff starts its runs in the order
 of the rows, and the locked limits list the main-function rows first. The `modulator`
 bench runs the half-scale record at every corner and, at slow and fast, the 0.9
