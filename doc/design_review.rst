@@ -55,7 +55,8 @@ transistor-level runs added are at the end.
      - Gaps of 2 to 5 ns at the fast corner from one RC delay (a kit buffer, 16 kOhm of
        high-resistance poly, 0.2 pF of MIM and a kit buffer), because a chain of kit
        delay cells needed eight cells and set most of the whole circuit's time points.
-       PHASEGEN has 13 cells and the delay two.
+       PHASEGEN has 13 kit cells, and the gap delay and the counter's two state
+       copies are RC delays of two kit buffers each, 19 kit cells in all.
      - Rows ``phase_gap`` (every corner) and ``phase_gap_fast`` (bench ``phasegen_gap``);
        the seconds per cycle in the README.
    * - DR6
@@ -474,10 +475,10 @@ and capacitors, ff at 1.7 V and 105 C with low and with high passives, ss at 1.7
        OTA1 draws 335 uA at ss, -40 C with low resistors, over the plan's 300 uA
      - commit a85d2ea
    * - ``int2_gain``
-     - 0.50003 to 0.50033; again 0.50004 to 0.50033, with every P4 and the clear in
-       place, with the counter's copy in a latch, a design since replaced
-     - commit a85d2ea, before the logic's edge-order changes; again on a tree with the
-       copy latch (2026-12-21); not run with the RC copy
+     - 0.50003 to 0.50033; with the counter's RC state copies 0.50004 to 0.50034, every
+       P4 in place
+     - commit a85d2ea, before the logic's edge-order changes; again on commit c018a7b
+       (2026-12-21)
    * - ``trim_search``
      - codes 2 and 13, none at an end of the range
      - commit 2e9cf93
@@ -485,10 +486,9 @@ and capacitors, ff at 1.7 V and 105 C with low and with high passives, ss at 1.7
      - 66.2 degrees (ss, -40 C, low passives)
      - the tree of commit 7dcc3fa
    * - ``phasegen_gap``
-     - gaps 2.82 to 5.60 ns, excitation lead at least 3.59 ns; the same with the copy
-       latch, a design since replaced
-     - the tree of commit 7dcc3fa; again on a tree with the copy latch (2026-12-21);
-       not run with the RC copy
+     - gaps 2.82 to 5.60 ns, excitation lead at least 3.59 ns; with the counter's RC
+       state copies gaps 2.80 to 5.57 ns, lead at least 3.60 ns
+     - the tree of commit 7dcc3fa; again on commit c018a7b (2026-12-21)
    * - ``fe_cm``
      - 0.10 mV, run at the ss, -40 C, low-passive and the ff, 1.7 V, 105 C, low-passive
        crossings only
