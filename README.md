@@ -139,10 +139,11 @@ runs side by side, and about 64 s beside the other runs of a CI run on a 2.0 GHz
 86-cycle records of run C took 91 to 94 minutes). signoff starts its runs in the order
 of the rows, and the locked limits list the main-function rows first. The `modulator`
 bench runs the half-scale record at every corner and, at slow and fast, the 0.9
-full-scale record beside it, so all five 86-cycle records start in the first minute.
-The two 256-cycle agreement records need about three hours of one core each on the
-Xeon, more than CI's 120 minutes, so the agreement bench stops at 5 minutes and
-function_typical stays on the pending list. The project rows list their longer benches
+full-scale record beside it, so all five 86-cycle records start in the first minute;
+in run D they ended after 53 minutes, and the whole run after 66. The two 256-cycle
+agreement records need about three hours of one core each on the Xeon, more than CI's
+120 minutes, so the agreement bench stops at 5 minutes and function_typical stays on
+the pending list. The project rows list their longer benches
 first. The figures of the last clean-clone run are given under Results.
 
 ## Using it
