@@ -577,8 +577,11 @@ Simulation
   ``agreement`` at tt on commit d84ae1a, with its limit raised in a copy of the
   configuration, ran beside up to eleven other runs on this 2.0 GHz Xeon and was
   stopped after 2 h 44 min, when each record had used about 2 h 24 min of CPU, to
-  leave the cores to a clean-clone CI run (2026-12-21). It printed no figure, so the
-  present circuit has no 256-bit figure yet.
+  leave the cores to a clean-clone CI run (2026-12-21). It printed no figure. On an
+  8-core AMD EPYC machine the same bench of commit 6d3f3ae ended after 101 minutes
+  beside a clean-clone CI run: 1.61 %FS at +0.9 FS in the +-0.5 pF range and 2.60 %FS
+  at -0.9 FS in the +-2 pF range, so function_typical is still missed (``signoff
+  sim`` with the limit raised in a copy of the configuration, 2026-12-21).
 - **The 0.9 full-scale records started too late.** signoff starts its runs in the order
   of the rows, so the full-scale records, which a project row reads, waited behind the
   30 offset samples and the other locked rows: in the clean-clone run of commit e56d130

@@ -80,7 +80,7 @@ copy changed (design failures notes, Logic).
 | Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, run D | schematic |
 | Function, 64 bits at half scale | at most 10 %FS | 2.94 %FS | slow (2.93 tt, 0.19 fast); corrected 2.14, 1.14, 0.72; run D | schematic |
 | Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 2.18 %FS | slow (0.95 fast); corrected 3.73, 1.37; run D | schematic |
-| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 2.40 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF) | tt, run A; no figure in runs C and D, whose agreement bench stops before its records can end | schematic |
+| Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 1.61 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF; corrected 2.10 and 2.08) | tt, `signoff sim` of commit 6d3f3ae with the bench's limit raised outside CI; in runs C and D the agreement bench stopped before its records could end | schematic |
 | Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run D | schematic |
 | int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run D | schematic |
 | Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run D | schematic |
