@@ -330,8 +330,8 @@ Logic
     1.90 to 0.32 V and a node inside its keeper went to -1.54 V, so the copy of state
     bit 1 read 0 and the counter went from P4 to P2. Device bypass off gave the same
     flip at the same edge; gear integration kept the latch but lost the sequence at
-    three other edges within 57 us, with and without bypass (plain decks from the
-    record's own netlist at fast, 2026-12-21). It is the flip that the master-slave
+    other edges within 57 us, four times with bypass and once without (plain decks
+    from the record's own netlist at fast, 2026-12-21). It is the flip that the master-slave
     counter of kit latches above met, which should have ruled the latch out.
 
   The copy is now the state through two more RC gap delay cells, which hold nothing

@@ -56,15 +56,16 @@ review table, R3.12). Each figure names its run:
 - run D: `bash .ci/run` with an empty HOME on a clean clone of commit 6d3f3ae,
   2026-12-21, on an 8-core AMD EPYC machine, read from its report and logs. It ended
   SIGNOFF OPEN with exit 0 after 3942 s (spec check 3703 s, planted faults 232 s).
-  Two 256-cycle agreement records outside CI and, for its first 10 minutes, two
-  8-cycle timing runs shared the machine with it.
+  Two 256-cycle agreement records outside CI and, for its first 17 minutes, two
+  8-cycle timing runs at a time shared the machine with it.
 - `signoff sim` of one bench on 2026-12-21, at the commit given in the design review
   table.
 
 The circuit changed between runs A and C (the logic's edge order and DAC1 muxes, the
 autozero switch, the OTA's cascode bias and the DAC1 trim units), so a figure of run A
-is not a figure of the present circuit. Between runs C and D only the phase counter's
-copy changed (design failures notes, Logic).
+is not a figure of the present circuit. Between runs C and D the circuit changed only
+in the phase counter's copy (design failures notes, Logic); the settling bench's step
+cap and the range-ratio bench's gates changed too.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
