@@ -45,7 +45,8 @@ while polarity < 2
   end
   * A 20 ns step cap, as in the other front-end benches: at the fast corner it read
   * 0.0063% and 0.0049% against 0.0059% and 0.0049% with a 2 ns cap, in 5.4 rather
-  * than 14.1 minutes (signoff sim side by side, 2026-12-21).
+  * than 14.1 minutes (signoff sim side by side, 2026-12-21, with the counter of
+  * commit ca24b61).
   tran 1n 37.6u 0 20n
 
   * A failed measure keeps its old value, so each one starts from a marker.
