@@ -7,7 +7,8 @@
 
 * TRIM RAILS
 * TRIM is static. A set bit raises its rail to VREFP, or to VCM for bit 0, and the trim
-* drivers of every unit then swing from it; a clear bit holds the rail at VREFN.
+* drivers of every unit then swing from it; a clear bit holds the rail at VREFN, and
+* its complement holds every unit's trim plate of that bit on VREFN.
 xtrim_inv0 trim0 trim0_b vdd vss inverter wn=0.5
 xtrim_inv1 trim1 trim1_b vdd vss inverter wn=0.5
 xtrim_inv2 trim2 trim2_b vdd vss inverter wn=0.5
@@ -30,14 +31,14 @@ crail2 rail2 vss 20f
 crail3 rail3 vss 20f
 
 * SIDE P
-xunit_p1 sp l rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
-xunit_p2 sp lw rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
-xunit_p3 sp lw rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
-xunit_p4 sp lw rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
+xunit_p1 sp l rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
+xunit_p2 sp lw rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
+xunit_p3 sp lw rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
+xunit_p4 sp lw rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
 
 * SIDE N
-xunit_n1 sn h rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
-xunit_n2 sn hw rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
-xunit_n3 sn hw rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
-xunit_n4 sn hw rail0 rail1 rail2 rail3 vrefp vrefn vdd vss dac1_unit
+xunit_n1 sn h rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
+xunit_n2 sn hw rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
+xunit_n3 sn hw rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
+xunit_n4 sn hw rail0 rail1 rail2 rail3 trim0_b trim1_b trim2_b trim3_b vrefp vrefn vdd vss dac1_unit
 .ends dac1

@@ -429,6 +429,12 @@ transistor-level runs added are at the end.
      - The eight-cycle deck side by side with the first circuit (374.6 s against 462.0 s
        of transient, 2026-12-21, on an 8-core AMD EPYC machine); the chgtol runs in the
        design failures notes; ``ci_time`` on the pending list.
+   * - R5.8
+     - A clear trim bit's plate floated and followed the P2 summing-node dip below
+       ground; range ratio 4.025 at slow.
+     - high
+     - An nfet on the bit's complement holds it on VREFN.
+     - Row ``range_ratio``, DAC1 copy on the summing nodes.
    * - X1
      - At ff, 1.7 V, 105 C, a crossing of the specified ranges that no locked corner
        covers, OTA1's PMOS cascode bias fell to 0.09 V, the cascodes went into triode

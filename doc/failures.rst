@@ -184,6 +184,30 @@ DAC1 gain trim
   rail 0, and rail 0 has a wider gate and a 1.8 pF reservoir. The ratio at slow is
   3.9979 to 4.0022 over 10 mismatch samples at the searched code 2 (``signoff sim`` of
   bench ``dac_ratio``, 2026-12-20).
+- **DAC1 took more charge on the front end's summing nodes than on held VCM.** A clear
+  trim bit's rail sits on VREFN, which the driver pfet cannot pass, so while its unit's
+  gate was low the trim plate floated on its 12 to 48 fF. The summing nodes dip at the
+  P2 edge (to 0.61 V at slow and 0.65 V at tt), the floating plate followed below
+  ground, and the nfet and its drain junction took charge there that the gate's next
+  rise put back. Which side floats follows the decision, so the loss acted as DAC
+  charge. The dip is larger in the +-2 pF range, so the two ranges gained unequally and
+  no common code removed it. Whole-circuit runs outside CI at +0.7 FS in the +-0.5 pF range and
+  -0.9 FS in the +-2 pF range read range ratios of 4.148 (slow), 4.055 (tt) and 4.016
+  (fast) from the first integrator's step per decision. The range-ratio and trim
+  benches held the summing nodes on VCM through 10 Ohm and never saw the dip, and the
+  in-situ check ran at tt in the +-0.5 pF range only, where the excess was about 0.3%
+  and was put down to the held-state loss.
+
+  The range-ratio bench now measures a copy of DAC1 whose top plates follow the front
+  end's summing nodes and whose gates follow the logic's DAC1 lines, with alternating
+  decisions at zero input. On the old unit it read 4.0248 at slow, 4.0073 at tt and
+  4.0005 at fast (+0.67% over the held charge in the +-2 pF range at slow), a smaller
+  excess than the records above, which repeat one decision. Every unit now has a small
+  nfet on each trim bit's complement that holds a clear bit's plate on VREFN, 32
+  devices in DAC1. The bench then reads 4.0000 at all three corners, within 0.04% of
+  the held charge in both ranges, and 3.9975 to 4.0009 over 10 mismatch samples at slow
+  (``signoff sim`` of bench ``dac_ratio``, 2026-12-22). The search still picks codes 2,
+  7 and 13.
 
 Noise
 -----
@@ -345,6 +369,12 @@ Logic
 Simulation
 ----------
 
+- **Integrated source currents misread capacitor charge.** ``meas integ`` of the
+  current of a controlled source driving ideal capacitors read 0.7247 pC for 0.75 pC,
+  and 0.7415 or 0.7500 with other step limits, because the steps that ngspice takes
+  with backward Euler after each breakpoint do not match the trapezoid of the measure.
+  The DAC1 copy's charge is therefore integrated by the simulator itself, on a 1 pF
+  meter fed by current-controlled sources, which reads 0.75 pC at every step limit.
 - **Flip-flops lost their state in the whole circuit.** At ngspice's default reltol a
   1 ns time step across an MCLK edge let both counter flip-flops settle to 0, and the
   phase sequence jumped. reltol=1e-4 keeps them; trtol=20 keeps the step count down.

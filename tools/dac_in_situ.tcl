@@ -5,12 +5,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools bitstream.tcl]
-
-foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($variable)]} { puts stderr "dac_in_situ: $variable is not set"; exit 2 }
-}
-cd $::env(SIGNOFF_DIR)
-set ::env(ROOT) $root
+source [file join $root tools decks.tcl]
+decks::start dac_in_situ $root
 
 # Half of the +-0.5 pF range. Two cycles after reset settle the start, then eight are fitted.
 set accel 0.2428
@@ -18,32 +14,6 @@ set t_release 2.2e-6
 set fit_start 10e-6
 set fit_cycles 8
 set t_stop [expr {$fit_start + 0.5e-6 + $fit_cycles * 4e-6 + 0.1e-6}]
-
-proc deck_head {channel title} {
-    puts $channel $title
-    puts $channel ".include \"$::env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
-    puts $channel ".param vdd=$::env(SIGNOFF_VDD)"
-}
-
-proc run_deck {name} {
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $name.sp > $name.log 2>@1} message]} {
-        puts "dac_in_situ: ngspice failed on $name: $message"
-        exit 1
-    }
-    set log [open $name.log]; set text [read $log]; close $log
-    puts "${name}_wall_s = [expr {([clock milliseconds] - $start) / 1000.0}]"
-    return $text
-}
-
-proc figure {figures name where} {
-    if {[catch {bitstream::figure $figures $name $where} value]} {
-        puts "dac_in_situ: $value"
-        exit 1
-    }
-    return $value
-}
 
 # CINT1 UNITS
 # The search's charge is turned into mV of vc with the capacitance of the front end's
@@ -63,7 +33,7 @@ if {[llength $units] == 0} {
 
 # TRIM SEARCH SURROUNDINGS
 set deck [open search.sp w]
-deck_head $deck "CATRAC DAC1 charge in the trim search's surroundings"
+decks::head $deck "CATRAC DAC1 charge in the trim search's surroundings"
 foreach {unit side rest} $units {
     puts $deck "x$unit cint_$side 0 $rest"
 }
@@ -75,21 +45,17 @@ puts $deck ".endc"
 puts $deck ".include \"$root/benches/cint_ramp.spice\""
 puts $deck ".end"
 close $deck
-set figures [bitstream::figures [run_deck search]]
-set trim_code [expr {int(round([figure $figures trim_code search]))}]
-if {[figure $figures trim_at_end search] != 0} {
-    puts "dac_in_situ: the trim search picked code $trim_code, at an end of its range"
-    exit 1
-}
-set cint_p [figure $figures cint1_p_pf search]
-set cint_n [figure $figures cint1_n_pf search]
-set charge [figure $figures search_charge_pc search]
+set figures [bitstream::figures [decks::run search]]
+set trim_code [decks::trim_code $figures search]
+set cint_p [decks::figure $figures cint1_p_pf search]
+set cint_n [decks::figure $figures cint1_n_pf search]
+set charge [decks::figure $figures search_charge_pc search]
 # half the differential charge lands on each side's Cint1
 set b_search [expr {1000.0 * $charge / 2.0 * (1.0 / $cint_p + 1.0 / $cint_n)}]
 
 # WHOLE CIRCUIT
 set deck [open whole.sp w]
-deck_head $deck "CATRAC DAC1 charge in the whole circuit"
+decks::head $deck "CATRAC DAC1 charge in the whole circuit"
 puts $deck ".param accel=$accel range_code=0 trim_code=$trim_code t_release=$t_release powered=1"
 puts $deck ".include \"$root/benches/whole_circuit.spice\""
 puts $deck ".control"
@@ -107,11 +73,11 @@ puts $deck ".endc"
 puts $deck ".include \"$root/benches/charge_fit.spice\""
 puts $deck ".end"
 close $deck
-set text [run_deck whole]
+set text [decks::run whole]
 set figures [bitstream::figures $text]
-set b_whole [figure $figures fit_b_mv whole]
-set a_whole [figure $figures fit_a_mv whole]
-set residual [figure $figures fit_residual_mv whole]
+set b_whole [decks::figure $figures fit_b_mv whole]
+set a_whole [decks::figure $figures fit_a_mv whole]
+set residual [decks::figure $figures fit_residual_mv whole]
 if {[regexp {Transient analysis time\s*=\s*([0-9.eE+-]+)} $text -> seconds]} {
     puts "whole_tran_s = $seconds"
 }

@@ -1,0 +1,16 @@
+Copy charge with d high in every cycle
+.include $ROOT/tests/cases/copy_charge_circuit.spice
+vd d 0 1.8
+vbp bp 0 pwl(0 1.65 1.5u 1.65 1.502u 0.15 5.5u 0.15 5.502u 1.65 9.5u 1.65 9.502u 0.15)
+vbn bn 0 pwl(0 0.15 1.5u 0.15 1.502u 1.65 5.5u 1.65 5.502u 0.15 9.5u 0.15 9.502u 1.65)
+vinp inp 0 pwl(0 0.9 1.5u 0.9 1.502u 1.1 4.5u 1.1 4.502u 0.9 5.5u 0.9 5.502u 0.7
++ 8.5u 0.7 8.502u 0.9 9.5u 0.9 9.502u 1.1 12.5u 1.1 12.502u 0.9)
+.control
+set num_threads=1
+tran 10n 13.2u 0 10n
+set copy_start = 0.2u
+set copy_cycles = 3
+set copy_vdd = 1.8
+.endc
+.include $ROOT/benches/copy_charge.spice
+.end

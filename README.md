@@ -9,8 +9,8 @@ the integration capacitors together. It runs from 1.7 to 1.9 V over -40 to 105 C
 
 Every analog block is transistors, the logic is synthesised to kit cells and simulated
 as their transistors, and the whole circuit converts at every corner. A static trim,
-TRIM[3:0], sets the gain of every DAC1 unit so that full scale holds over the MIM
-corners. Every capacitor is an array of MIM units of at most 30 um, as the kit's
+TRIM[3:0], sets the gain of every DAC1 unit so that DAC1's charge per cycle, which sets
+full scale, holds over the MIM corners to within the trim's residual. Every capacitor is an array of MIM units of at most 30 um, as the kit's
 generator draws them. Nothing is drawn yet, and the real-number model is not built.
 What is open is listed in `signoff/pending`, which CI prints.
 
@@ -104,9 +104,15 @@ Full scale is 2 Cdac1, a MIM capacitor, while the sensor is not, so every DAC1 u
 carries a gain trim set by TRIM[3:0]. The kit's cap corners move these small units by
 +15% and -13%, more than the plan's +11.5% and -11%, because their perimeter counts, so
 the trim runs from about -15.5% to +20% at typical in steps of about 2.4% (half-swing
-bit 0). Each whole-circuit record first runs the trim search on DAC1 alone at its corner
-and fails if the code lies at either end of the range; a unit drawn 5% small takes code
-15 at fast, which the planted fault `dac1_unit_small` shows. The records print, beside
+bit 0). A clear bit's trim plates are held on VREFN in every unit, so that none floats
+at any code. Each whole-circuit record first runs the trim search on DAC1 alone at its
+corner, with the summing nodes held at VCM, and fails if the code lies at either end of
+the range; a unit drawn 5% small takes code 15 at fast, which the planted fault
+`dac1_unit_small` shows. The range-ratio bench measures, at the searched code, a copy of
+DAC1 whose top plates follow the front end's summing nodes, with alternating decisions;
+its charge per cycle came within 0.04% of the held charge in both ranges at each corner
+(`signoff sim` of bench `dac_ratio` without mismatch, 2026-12-22). The converter's gain
+also carries the held-state loss of the first integrator, which is on the pending list. The records print, beside
 the raw bitstream mean, a mean corrected for the change of the first integrator's state
 over the counted bits; on the records run so far it has differed from the raw mean by
 up to 2.4 %FS either way and has not been checked against a known answer.
@@ -131,7 +137,11 @@ circuit's CPU a cycle**, against the plan's 0.6. The first circuit's own timing 
 times its whole run, the reading of the kit included, so the ratios of earlier runs,
 which set that against the present circuit's transient time alone, read low; this one
 takes the transient time on both sides. The 8-cycle DOUT means of
-the two agree (1.23672 and 1.23667 V). Looser tolerances were tried before and not
+the two agree (1.23672 and 1.23667 V). The DAC1 trim holds since added 32 MOSFETs:
+side by side with the circuit before them (commit f34a0bc) on an 8-core machine, the
+same deck took 71.8 s against 70.2 s of transient, 6738 time points against 6702, and
+DOUT means of 1.23653 and 1.23667 V (2026-12-22), so the present circuit costs about
+0.83 of the first circuit's CPU a cycle. Looser tolerances were tried before and not
 kept, because they moved the first integrator's charge (design failures notes,
 Simulation). The miss is on the pending list as `ci_time`.
 
@@ -192,7 +202,7 @@ start 16 cycles after reset.
 | `rtl/` | PHASEGEN, the range control and the output control, SystemVerilog |
 | `flow/` | the Yosys script that maps the logic to sky130_fd_sc_hd |
 | `benches/` | ngspice decks, the sensor model, and the logic testbench |
-| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner with its trim search, and the cycle timer |
+| `tools/` | the netlist conversion, the logic bench driver, the whole-circuit record runner with its trim search, the DAC1 range-ratio and in-situ charge benches, and the cycle timer |
 | `signoff/` | `catrac.toml`, the locked limits, and `pending` |
 | `tests/` | Tcl tests of the bitstream figures, their cases, and the planted faults |
 | `doc/` | design review table, design failures, plot |
