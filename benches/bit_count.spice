@@ -14,8 +14,10 @@ let count_one = v(dout_pin) gt count_half
 let count_rise = count_high[1,$&count_last] gt count_high[0,$&count_before]
 let count_time = time[1,$&count_last]
 let count_inside = (count_time gt $record_start) * (count_time lt $record_stop)
-let count_edges = mean(count_rise * count_inside) * length(count_rise)
-let count_ones = mean(count_rise * count_inside * count_one[1,$&count_last]) * length(count_rise)
+* a mean times the length can land a rounding step below the whole count, so it is
+* rounded back
+let count_edges = floor(mean(count_rise * count_inside) * length(count_rise) + 0.5)
+let count_ones = floor(mean(count_rise * count_inside * count_one[1,$&count_last]) * length(count_rise) + 0.5)
 
 if count_edges ne $record_bits
   echo "bit_count: $&count_edges DSTB edges between $record_start and $record_stop s, not $record_bits"

@@ -369,6 +369,12 @@ Logic
 Simulation
 ----------
 
+- **A record counted 64 bits and printed none.** The 0.9 full-scale record at fast in
+  the clean-clone run of commit 9b916c8 had 64 DSTB edges in its window and printed
+  "64 DSTB edges ..., not 64": the count was the mean of the edge vector times its
+  length, which for 63,323 points lands a rounding step below 64. The counts are now
+  rounded to whole numbers, and ``tests/bit_count.test`` has a case whose 18 ns step
+  gave "8 DSTB edges ..., not 8" before.
 - **Integrated source currents misread capacitor charge.** ``meas integ`` of the
   current of a controlled source driving ideal capacitors read 0.7247 pC for 0.75 pC,
   and 0.7415 or 0.7500 with other step limits, because the steps that ngspice takes

@@ -20,6 +20,12 @@ test count_known_stream {eight edges, five ones, the fourth bit read before DOUT
         [bitstream::figure $figures ones_counted stream] \
         [bitstream::figure $figures bitstream_density stream]
 } -result {8 5 0.625}
+test count_rounding {the same stream at an 18 ns step, whose point count once read 8 edges as not 8} -body {
+    set figures [bitstream::figures [count_case rounding]]
+    list [bitstream::figure $figures bits_counted rounding] \
+        [bitstream::figure $figures ones_counted rounding] \
+        [bitstream::figure $figures bitstream_density rounding]
+} -result {8 5 0.625}
 test count_window_off_by_one {nine edges where eight are expected give no density} -body {
     set log [count_case window]
     list [dict exists [bitstream::figures $log] bitstream_density] [regexp {9 DSTB edges} $log]
