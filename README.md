@@ -58,46 +58,57 @@ review table, R3.12). Each figure names its run:
   SIGNOFF OPEN with exit 0 after 3942 s (spec check 3703 s, planted faults 232 s).
   Two 256-cycle agreement records outside CI and, for its first 17 minutes, two
   8-cycle timing runs at a time shared the machine with it.
-- `signoff sim` of one bench on 2026-12-21, at the commit given in the design review
-  table.
+- run E: `bash .ci/run` with an empty HOME on a clean clone of commit 9b916c8,
+  2026-12-22. It ended SIGNOFF FAIL after 2788 s, because the 0.9 full-scale record at
+  fast counted its 64 bits and printed no density (mended since, see the design
+  failures notes, Simulation).
+- run F: `bash .ci/run` with an empty HOME on a clean clone of commit 0fd678a,
+  2026-12-22, on an 8-core AMD EPYC machine with nothing else running, read from its
+  report and logs. It ended SIGNOFF OPEN with exit 0 after 3543 s (spec check 3329 s,
+  planted faults 208 s).
+- `signoff sim` of one bench on 2026-12-21 or 2026-12-22, at the commit given in the
+  design review table or the design failures notes.
 
 The circuit changed between runs A and C (the logic's edge order and DAC1 muxes, the
 autozero switch, the OTA's cascode bias and the DAC1 trim units), so a figure of run A
 is not a figure of the present circuit. Between runs C and D the circuit changed only
 in the phase counter's copy (design failures notes, Logic); the settling bench's step
-cap and the range-ratio bench's gates changed too.
+cap and the range-ratio bench's gates changed too. Between runs D and F the circuit
+changed only in the holds on the DAC1 trim plates (design failures notes, DAC1 gain
+trim); the range-ratio bench now measures DAC1 on the front end's summing nodes, and
+the bit count rounds its counts.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.83 aF/rtHz | fast (4.30 tt, 4.05 slow), run D | schematic; the row wants the extracted front end |
-| Noise at typical (stretch) | at most 3 aF/rtHz | 4.30 aF/rtHz (missed) | tt, run D | schematic |
-| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run D | schematic |
-| Offset before trim, mean and 3 sigma | within +-10 fF | -8.49 fF (mean -3.05, sigma 1.81) | tt, 30 samples, run D | schematic |
-| Range ratio at the searched trim code | 3.98 to 4.02 | 3.9944 to 4.0004 | 10 samples at each corner, run D | schematic |
-| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0067% | fast (0.0019% tt, 0.0030% slow), run D | schematic; the row wants the extracted front end |
-| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.022% | slow (0.0007% tt, 0.0005% fast), run D | schematic |
-| int2 gain per cycle | 0.495 to 0.505 | 0.50062 | tt (0.50006 slow, 0.50016 fast), run D | schematic |
-| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49998 to 0.50021 | slow, 10 samples, run D | schematic |
-| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, run D | schematic |
-| Function, 64 bits at half scale | at most 10 %FS | 2.94 %FS | slow (2.93 tt, 0.19 fast); corrected 2.14, 1.14, 0.72; run D | schematic |
-| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 2.18 %FS | slow (0.95 fast); corrected 3.73, 1.37; run D | schematic |
+| Input-referred noise, .noise estimate at the OTA1 gate | at most 6 aF/rtHz | 4.83 aF/rtHz | fast (4.30 tt, 4.05 slow), run F | schematic; the row wants the extracted front end |
+| Noise at typical (stretch) | at most 3 aF/rtHz | 4.30 aF/rtHz (missed) | tt, run F | schematic |
+| Noise budget of the plan (project stretch row) | at most 4.8 aF/rtHz | 4.83 aF/rtHz (missed) | fast, run F | schematic |
+| Offset before trim, mean and 3 sigma | within +-10 fF | -8.59 fF (mean -3.19, sigma 1.80) | tt, 30 samples, run F | schematic |
+| Range ratio, DAC1 on the front end's summing nodes at the searched trim code | 3.98 to 4.02 | 3.9975 to 4.0009 | 10 samples at each corner, run F | schematic |
+| Front-end settling at 0.8 us, +-2 pF range, both polarities | at most 0.01% | 0.0073% | fast (0.0020% tt, 0.0022% slow), run F | schematic; the row wants the extracted front end |
+| Summing-node residue at the end of P1 after a full-scale step | at most 0.1% | 0.021% | slow (0.0006% tt, 0.0009% fast), run F | schematic |
+| int2 gain per cycle | 0.495 to 0.505 | 0.50062 | tt (0.50006 slow, 0.50016 fast), run F | schematic |
+| int2 gain per cycle with mismatch | 0.495 to 0.505 | 0.49998 to 0.50021 | slow, 10 samples, run F | schematic |
+| Power, whole circuit with excitation | at most 1.4 mW | 0.890 mW | tt, run F | schematic |
+| Function, 64 bits at half scale | at most 10 %FS | 2.94 %FS | slow (0.19 tt, 0.19 fast); corrected 1.92, 1.06, 0.79; run F | schematic |
+| Function, 64 bits at 0.9 of the specified full scale | at most 10 %FS | 2.18 %FS | slow (2.17 fast); corrected 3.27, 2.79; run F | schematic |
 | Function, two records of 256 bits | at most 2 %FS | 2.60 %FS (missed; 1.61 at +0.9 FS in +-0.5 pF, 2.60 at -0.9 FS in +-2 pF; corrected 2.10 and 2.08) | tt, `signoff sim` of commit 6d3f3ae with the bench's limit raised outside CI; in runs C and D the agreement bench stopped before its records could end | schematic |
-| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run D | schematic |
-| int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run D | schematic |
-| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run D | schematic |
-| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.19%, +0.84%, -0.96%), run D | schematic |
-| OTA1 gain over +-0.5 V differential output | at least 70 dB | 76.16 dB | fast (79.72 tt, 80.98 slow), run D | schematic |
-| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.23 dB | slow, run D | schematic |
-| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.43 mS, 74.4 dB | fast, run D | schematic |
-| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow; run D | schematic |
-| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow, run D | schematic |
-| Logic bench failures | 0 | 0 | RTL and mapped netlist, 4994 checks, run D | Icarus |
-| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0005 tt, -0.070 slow), run D | schematic |
-| Smallest phase gap | at least 2 ns | 2.54 ns | fast (3.47 tt, 5.87 slow), run D | schematic |
-| Largest phase gap at fast | at most 5 ns | 2.93 ns | fast, run D | schematic |
-| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt, run D | bench model |
-| Held state of Cint1 over P1 | within +-0.1% | -2.12% (missed) | slow (-1.15 tt, +0.18 fast), +-0.5 pF range, run D | schematic |
-| DAC1 charge per cycle, whole circuit against the trim search | within +-0.2% | 0.84% (missed; 0.11% with the held-state loss of 1.46% a cycle fitted apart) | tt, run D | schematic |
+| Front-end loop phase margin | at least 60 deg | 67.3 deg | slow (71.5 tt, 74.4 fast), run F | schematic |
+| int2 loop phase margin | at least 60 deg | 72.0 deg | fast and tt (72.2 slow), run F | schematic |
+| Bias start-up, within 5% of a forced start | at most 20 us | 0.50 us | slow (0 tt, 0 fast), run F | schematic |
+| DAC1 trim code from the search | 1 to 14 | 2, 7 and 13 | slow, tt, fast (residuals +1.34%, +0.90%, -0.93%), run F | schematic |
+| OTA1 gain over +-0.5 V differential output | at least 70 dB | 76.16 dB | fast (79.72 tt, 80.98 slow), run F | schematic |
+| OTA1 gain at input common mode VCM +-0.1 V | at least 70 dB | 79.23 dB | slow, run F | schematic |
+| OTA1 transconductance, OTA2 gain | at least 1 mS, 50 dB | 1.43 mS, 74.4 dB | fast, run F | schematic |
+| Comparator offset, decision at 1 mV, wrong decisions | within +-20 mV, at most 50 ns, 0 | -6.98 to 8.02 mV, 1.67 ns, 0 | offset at tt, 10 samples; decision at slow; run F | schematic |
+| EXC and EXCB settled to 0.01% | at most 100 ns | 27.0 ns | slow, run F | schematic |
+| Logic bench failures | 0 | 0 | RTL and mapped netlist, 4994 checks, run F | Icarus |
+| Summing-node common-mode step | within +-5 mV | 0.11 mV | fast (0.0004 tt, -0.070 slow), run F | schematic |
+| Smallest phase gap | at least 2 ns | 2.54 ns | fast (3.47 tt, 5.87 slow), run F | schematic |
+| Largest phase gap at fast | at most 5 ns | 2.93 ns | fast, run F | schematic |
+| Sensor model: resonance, C1 - C2 per g, softening | 1618.9 to 1635.1 Hz, 1.013 to 1.017 pF, 1.3 to 1.5% | 1627.4 Hz, 1.0152 pF, 1.41% | tt, run F | bench model |
+| Held state of Cint1 over P1 | within +-0.1% | -2.12% (missed) | slow (-1.16 tt, +0.17 fast), +-0.5 pF range, run F | schematic |
+| DAC1 charge per cycle, whole circuit against the trim search | within +-0.2% | 0.63% (missed; -0.11% with the held-state loss of 1.48% a cycle fitted apart) | tt, run F | schematic |
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
 Full scale is 2 Cdac1, a MIM capacitor, while the sensor is not, so every DAC1 unit
