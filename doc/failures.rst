@@ -375,6 +375,11 @@ Simulation
   length, which for 63,323 points lands a rounding step below 64. The counts are now
   rounded to whole numbers, and ``tests/bit_count.test`` has a case whose 18 ns step
   gave "8 DSTB edges ..., not 8" before.
+- **The front-end bench's own trim code won over the deck's.** The first range-ratio
+  runs on the front end set ``trim_code`` before including ``front_end.spice``, whose
+  later ``.param trim_code=7`` replaced it, so at slow the copy ran at code 7 against
+  the search's code 2 and read 14% over the held charge. The bench now sets the code
+  after that include.
 - **Integrated source currents misread capacitor charge.** ``meas integ`` of the
   current of a controlled source driving ideal capacitors read 0.7247 pC for 0.75 pC,
   and 0.7415 or 0.7500 with other step limits, because the steps that ngspice takes
