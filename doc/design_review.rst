@@ -83,10 +83,9 @@ transistor-level runs added are at the end.
        scale is +-0.445 pF. A 0.9 FS input of 0.45 pF is above it and the loop saturates,
        while the function row, at half scale, still passes.
      - high
-     - A whole-circuit check at 0.9 of the specified full scale runs at the slow and
-       fast corners and misses (14.78 and 10.34 %FS against 10 in the clean-clone CI run
-       of commit 06bfc04). The gain trim common to
-       both ranges on every Cdac1 unit is not built yet; both are on the pending list.
+     - TRIM[3:0] trims every Cdac1 unit, common to both ranges; on a chip the code is
+       set per die by a calibration against a known input, and the records take it from
+       a search on DAC1 alone at their corner.
      - Row ``function_fullscale`` (the 0.9 full-scale records of bench ``modulator``,
        at slow and fast).
    * - DR1b

@@ -116,10 +116,13 @@ carries a gain trim set by TRIM[3:0]. The kit's cap corners move these small uni
 +15% and -13%, more than the plan's +11.5% and -11%, because their perimeter counts, so
 the trim runs from about -15.5% to +20% at typical in steps of about 2.4% (half-swing
 bit 0). A clear bit's trim plates are held on VREFN in every unit, so that none floats
-at any code. Each whole-circuit record first runs the trim search on DAC1 alone at its
-corner, with the summing nodes held at VCM, and fails if the code lies at either end of
-the range; a unit drawn 5% small takes code 15 at fast, which the planted fault
-`dac1_unit_small` shows. The range-ratio bench measures, at the searched code, a copy of
+at any code. On a chip DAC1 cannot be measured alone, and one fixed code leaves full
+scale off by up to about 15% at the MIM corners, so the code is set per die by a
+calibration against a known input, such as the sensor's +-1 g flip. The figures here take
+it from a search on DAC1 alone at each corner's own supply and temperature, with the
+summing nodes held at VCM: each whole-circuit record runs the search first and fails if
+the code lies at either end of the range; a unit drawn 5% small takes code 15 at fast,
+which the planted fault `dac1_unit_small` shows. The range-ratio bench measures, at the searched code, a copy of
 DAC1 whose top plates follow the front end's summing nodes, with alternating decisions;
 its charge per cycle came within 0.04% of the held charge in both ranges at each corner
 (`signoff sim` of bench `dac_ratio` without mismatch, 2026-12-22). The converter's gain
