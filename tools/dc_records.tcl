@@ -6,6 +6,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tools bitstream.tcl]
+source [file join $root tools decks.tcl]
 
 # RECORD SETS
 # name, acceleration in g, RANGE code, full scale and Cint1 in pF; the input is the
@@ -40,44 +41,16 @@ set t_release 24.25e-6
 set t_start [expr {$t_release + $warmup_cycles * 4e-6}]
 set t_stop [expr {$t_start + $record_cycles * 4e-6}]
 
-foreach variable {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists ::env($variable)]} { puts stderr "dc_records: $variable is not set"; exit 2 }
-}
-cd $::env(SIGNOFF_DIR)
-# the bench files name each other under $ROOT, which ngspice reads from the environment
-set ::env(ROOT) $root
-
-proc deck_head {channel title} {
-    puts $channel $title
-    puts $channel ".include \"$::env(SIGNOFF_HEADER)\""
-    puts $channel ".include \"$::env(SIGNOFF_NETLIST)\""
-}
+decks::start dc_records $root
 
 # TRIM SEARCH
 set deck [open trim_search.sp w]
-deck_head $deck "CATRAC DAC1 trim search"
-puts $deck ".param vdd=$::env(SIGNOFF_VDD)"
+decks::head $deck "CATRAC DAC1 trim search"
 puts $deck ".include \"$root/benches/trim_search.spice\""
 puts $deck ".end"
 close $deck
-if {[catch {exec ngspice -b trim_search.sp > trim_search.log 2>@1} message]} {
-    puts "dc_records: ngspice failed on the trim search: $message"
-    exit 1
-}
-set log [open trim_search.log]; set figures [bitstream::figures [read $log]]; close $log
-if {[catch {
-    set trim_code [bitstream::figure $figures trim_code trim_search]
-    set trim_at_end [bitstream::figure $figures trim_at_end trim_search]
-} message]} {
-    puts "dc_records: $message"
-    exit 1
-}
-set trim_code [expr {int(round($trim_code))}]
+set trim_code [decks::trim_code [bitstream::figures [decks::run trim_search]] trim_search]
 puts "trim_code = $trim_code"
-if {$trim_at_end != 0} {
-    puts "dc_records: the trim search picked code $trim_code, at an end of its range"
-    exit 1
-}
 
 # RECORDS
 set running 0
@@ -92,8 +65,8 @@ proc drain {name channel log} {
 }
 foreach {name accel range_code fs cint1} $records {
     set deck [open $name.sp w]
-    deck_head $deck "CATRAC DC record $name"
-    puts $deck ".param vdd=$::env(SIGNOFF_VDD) accel=$accel range_code=$range_code trim_code=$trim_code"
+    decks::head $deck "CATRAC DC record $name"
+    puts $deck ".param accel=$accel range_code=$range_code trim_code=$trim_code"
     puts $deck ".param t_release=$t_release powered=0"
     puts $deck ".include \"$root/benches/whole_circuit.spice\""
     puts $deck ".control"
