@@ -160,8 +160,10 @@ transistor-level runs added are at the end.
      - medium
      - Every DAC1 unit is a 211 fF base capacitor and four trim bits of 12 fF units
        (1, 1, 2 and 4), set by TRIM[3:0] and common to both ranges. Bit 0 swings from
-       VCM, half the reference swing, for a 2.4% step at tt. The kit's corners move
-       these small units by +15% and -13%, so the range is -15.5% to +20% at tt.
+       VCM, half the reference swing, for a 2.38% step at tt. The kit's corners move
+       DAC1's charge at a fixed code by +13.5 to +15.6% (slow) and -12.6 to -14.2%
+       (fast), so the range is -15.7% to +20.0% at tt (``signoff sim`` of bench
+       ``trim_search`` at commit 7b0f0d4, 2026-12-22).
      - Row ``trim_code`` (bench ``trim_search``) at every corner; rows ``function``,
        ``function_fullscale``, ``function_typical`` and ``range_ratio`` run at the
        searched code, and ``make trim-sweep`` records the ratio at every code.

@@ -112,36 +112,43 @@ the bit count rounds its counts.
 | Peak SNDR, THD, model agreement, logic slack | see the specification | not measured | | the model and the logic flow are not built |
 
 Full scale is 2 Cdac1, a MIM capacitor, while the sensor is not, so every DAC1 unit
-carries a gain trim set by TRIM[3:0]. The kit's cap corners move these small units by
-+15% and -13%, more than the plan's +11.5% and -11%, because their perimeter counts, so
-the trim runs from about -15.5% to +20% at typical in steps of about 2.4% (half-swing
-bit 0). A clear bit's trim plates are held on VREFN in every unit, so that none floats
-at any code. On a chip DAC1 cannot be measured alone, and one fixed code leaves full
-scale off by up to about 15% at the MIM corners, so the code is set per die by a
-calibration against a known input, such as the sensor's +-1 g flip. The figures here take
+carries a gain trim set by TRIM[3:0]. The trim runs from -15.7% to +20.0% at typical in
+steps of 2.38% (half-swing bit 0). The kit's cap corners move DAC1's charge per step at
+a fixed code by +13.5% to +15.6% at slow and by -12.6% to -14.2% at fast, more than the
+plan's +11.5% and -11%, because the perimeter of these small units counts (the search's
+end points at each corner, `signoff sim` of bench `trim_search` at commit 7b0f0d4,
+2026-12-22). A clear bit's trim plates are held on VREFN in every unit, so that none
+floats at any code. On a chip DAC1 cannot be measured alone, and one fixed code leaves
+full scale off by up to about 15% at the MIM corners (the same runs), so the code is set
+per die by a calibration against a known input, such as the sensor's +-1 g flip. The figures here take
 it from a search on DAC1 alone at each corner's own supply and temperature, with the
 summing nodes held at VCM: each whole-circuit record runs the search first and fails if
 the code lies at either end of the range; a unit drawn 5% small takes code 15 at fast,
-which the planted fault `dac1_unit_small` shows. The range-ratio bench measures, at the searched code, a copy of
-DAC1 whose top plates follow the front end's summing nodes, with alternating decisions;
-its charge per cycle came within 0.04% of the held charge in both ranges at each corner
-(`signoff sim` of bench `dac_ratio` without mismatch, 2026-12-22). The converter's gain
-also carries the held-state loss of the first integrator, which is on the pending list. The records print, beside
-the raw bitstream mean, a mean corrected for the change of the first integrator's state
-over the counted bits; on the records run so far it has differed from the raw mean by
-up to 2.4 %FS either way and has not been checked against a known answer.
+which the planted fault `dac1_unit_small` shows (its case in `signoff run --only faults`
+at commit 7b0f0d4, 2026-12-22). The range-ratio bench measures, at the searched
+code, a copy of DAC1 whose top plates follow the front end's summing nodes, with
+alternating decisions; its charge per cycle came within 0.04% of the held charge in both
+ranges at each corner (`signoff sim` of bench `dac_ratio` without mismatch at commit
+9b916c8, 2026-12-22). The converter's gain also carries the held-state loss of the first
+integrator, which is on the pending list. The records print, beside the raw bitstream
+mean, a mean corrected for the change of the first integrator's state
+over the counted bits; in run F the corrected figures in the table above differ from
+the raw ones by up to 1.09 %FS, and the correction has not been checked against a known
+answer.
 
 ## Simulation cost
 
 The logic sets the whole circuit's time step. Its phase counter takes the next state
 from a copy of the state through the RC gap delay, which stands still across the
 rising MCLK edge where the state moves, so the bench surroundings need no breakpoints
-in the MCLK ramps: the whole circuit takes about 780 time points a cycle, against 905
-with them. The copy holds no state: copies held in kit flops and latches lost their
+in the MCLK ramps. In the eight-cycle deck of `make cycle-time` the circuit before the
+logic repairs took 7833 time points with them (2026-12-21, design failures notes,
+Simulation), and the present circuit takes 6738 without them (2026-12-22, below). The copy holds no state: copies held in kit flops and latches lost their
 state in single long time steps (design failures notes, Logic). The edge-order and
 DAC1 repairs (the excitation delay, the decision latch and the DAC1 muxes) and the
-counter's copies took the logic from 349 to 422 MOSFETs as the kit's
-transistors, and each point costs more than with the first circuit's logic. The
+counter's copies give the logic 422 MOSFETs as the kit's transistors, against 409 in
+the first circuit (counted through the kit's cell netlists at commits 7b0f0d4 and
+c3b17c7, 2026-12-22), and each point costs more than with the first circuit's logic. The
 records run at reltol=1e-4 and trtol=20 with device bypass.
 
 Side by side with the first circuit (commit c3b17c7) on an 8-core AMD EPYC machine,
@@ -159,16 +166,16 @@ DOUT means of 1.23653 and 1.23667 V (2026-12-22), so the present circuit costs a
 kept, because they moved the first integrator's charge (design failures notes,
 Simulation). The miss is on the pending list as `ci_time`.
 
-Machines differ by more than twofold: a cycle took about 21 s on that machine with five
-runs side by side, and about 64 s beside the other runs of a CI run on a 2.0 GHz Xeon (the
-86-cycle records of run C took 91 to 94 minutes). signoff starts its runs in the order
-of the rows, and the locked limits list the main-function rows first. The `modulator`
+Machines differ by more than twofold: with five records side by side among the other
+runs of a CI run, a cycle of the 86-cycle records took about 37 s on the 8-core AMD EPYC
+machine (run D, 53 minutes) and about 64 s on a 2.0 GHz Xeon (run C, 91 to 94
+minutes). signoff starts its runs in the order of the rows, and the locked limits list the main-function rows first. The `modulator`
 bench runs the half-scale record at every corner and, at slow and fast, the 0.9
 full-scale record beside it, so all five 86-cycle records start in the first minute;
-in run D they ended after 53 minutes, and the whole run after 66. The two 256-cycle
-agreement records need about three hours of one core each on the Xeon, more than CI's
-120 minutes, so the agreement bench stops at 5 minutes and function_typical stays on
-the pending list. The project rows list their longer benches
+in run D they ended after 53 minutes, and the whole run after 66. At run C's 64 s a
+cycle, each of the two 256-cycle agreement records would need over four and a half
+hours of one core on the Xeon, more than CI's 120 minutes, so the agreement bench stops
+at 5 minutes and function_typical stays on the pending list. The project rows list their longer benches
 first. The figures of the last clean-clone run are given under Results.
 
 ## Using it
@@ -201,7 +208,7 @@ Both `make` and `make test` install numpy and matplotlib with pip if they are mi
 | MCLK | in | 1 MHz master clock |
 | RST_N | in | asynchronous reset, active low; holds P1 and clears the integrators |
 | RANGE1, RANGE0 | in | 00 selects +-0.5 pF, 11 selects +-2 pF; 01 and 10 are reserved and select +-2 pF |
-| TRIM3 to TRIM0 | in | static DAC1 gain trim common to both ranges, about -15.5% (0000) to +20% (1111) at typical in steps of about 2.4% |
+| TRIM3 to TRIM0 | in | static DAC1 gain trim common to both ranges, -15.7% (0000) to +20.0% (1111) at typical in steps of 2.38% (bench `trim_search`, see Results) |
 | DOUT | out | bitstream, 1 when C1 - C2 is above the mid-point |
 | DSTB | out | DOUT is valid at its rising edge |
 
