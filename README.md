@@ -172,10 +172,13 @@ machine (run D, 53 minutes) and about 64 s on a 2.0 GHz Xeon (run C, 91 to 94
 minutes). signoff starts its runs in the order of the rows, and the locked limits list the main-function rows first. The `modulator`
 bench runs the half-scale record at every corner and, at slow and fast, the 0.9
 full-scale record beside it, so all five 86-cycle records start in the first minute;
-in run D they ended after 53 minutes, and the whole run after 66. At run C's 64 s a
-cycle, each of the two 256-cycle agreement records would need over four and a half
-hours of one core on the Xeon, more than CI's 120 minutes, so the agreement bench stops
-at 5 minutes and function_typical stays on the pending list. The project rows list their longer benches
+in run D they ended after 53 minutes, and the whole run after 66. Each of the two
+agreement records runs 284 cycles with reset and warm-up for 256 counted bits: at run
+C's 64 s a cycle that is about five hours of one core on the Xeon, and about three hours
+at the 36 s a cycle with one other run beside it that the bench's entry in
+`signoff/catrac.toml` gives for the same machine (the run that made that figure is not
+recorded). Either is more than CI's 120 minutes, so the agreement bench stops at 5
+minutes and function_typical stays on the pending list. The project rows list their longer benches
 first. The figures of the last clean-clone run are given under Results.
 
 ## Using it
