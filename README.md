@@ -176,8 +176,8 @@ in run D they ended after 53 minutes, and the whole run after 66. Each of the tw
 agreement records runs 284 cycles with reset and warm-up for 256 counted bits: at run
 C's 64 s a cycle that is about five hours of one core on the Xeon, and about three hours
 at the 36 s a cycle with one other run beside it that the bench's entry in
-`signoff/catrac.toml` gives for the same machine (the run that made that figure is not
-recorded). Either is more than CI's 120 minutes, so the agreement bench stops at 5
+`signoff/catrac.toml` gives from run C's logs (those logs are not kept here, so that
+figure was not read again). Either is more than CI's 120 minutes, so the agreement bench stops at 5
 minutes and function_typical stays on the pending list. The project rows list their longer benches
 first. The figures of the last clean-clone run are given under Results.
 
